@@ -1,0 +1,76 @@
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set. It must name the folder that holds sky130A)
+endif
+
+KIT := $(PDK_ROOT)/sky130A/libs.tech
+SIZES := designs/fdda_sizes.json
+WRITER := python3 -m nil_settle.writer
+WRITER_SOURCE := nil_settle/writer.py
+BENCHES := settle offset
+
+# Our instance names already begin with X, so the kit's spiceprefix is turned
+# off. With it, XM_IN1 would be netlisted as XXM_IN1. build/fdda comes first in
+# the library path, so that a testbench's deck holds the sized block.
+XSCHEM := xschem -s -q -x --rcfile $(KIT)/xschem/xschemrc
+XSCHEM_PATH := [file normalize build/fdda]:$$XSCHEM_LIBRARY_PATH:[file normalize xschem]
+XSCHEM_SETUP := set undo_type memory; set spiceprefix 0; set XSCHEM_LIBRARY_PATH $(XSCHEM_PATH)
+XSCHEM_HOME := $(HOME)/.xschem
+
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/sky130A.magicrc
+
+.PHONY: all netlists layout test clean
+.DELETE_ON_ERROR:
+.SECONDARY: $(BENCHES:%=build/benches/%.sch)
+
+all: netlists layout
+
+netlists: build/fdda/fdda.spice $(BENCHES:%=build/benches/%.spice)
+
+layout: build/fdda/fdda.gds
+
+test:
+	python3 -m pytest -q
+
+clean:
+	rm -rf build
+
+# XSCHEM HOME
+# xschem exits without a netlist where HOME has no .xschem folder.
+$(XSCHEM_HOME):
+	mkdir -p $@
+
+# BLOCK
+build/fdda/fdda.sch: xschem/fdda.sch $(SIZES) $(WRITER_SOURCE)
+	$(WRITER) $< $(SIZES) $@
+
+# xschem takes the port order from a symbol beside the schematic, and falls
+# back on the order of the pins drawn. The copy keeps the symbol's order.
+build/fdda/fdda.sym: xschem/fdda.sym
+	mkdir -p $(@D)
+	cp $< $@
+
+# lvs_netlist selects the kit's lvs_format (W, L, nf and m only) and wraps
+# the block in .subckt fdda.
+build/fdda/fdda.spice: build/fdda/fdda.sch build/fdda/fdda.sym | $(XSCHEM_HOME)
+	rm -f $@
+	$(XSCHEM) -n --tcl '$(XSCHEM_SETUP); set lvs_netlist 1' -o $(@D) -N $(@F) $<
+	test -s $@
+
+# BENCHES
+build/benches/%.sch: xschem/tb_%.sch $(SIZES) $(WRITER_SOURCE)
+	$(WRITER) --subset $< $(SIZES) $@
+
+# lvs_netlist would wrap a testbench in .subckt too, so the bench netlist
+# selects lvs_format by hand.
+build/benches/%.spice: build/benches/%.sch build/fdda/fdda.sch build/fdda/fdda.sym | $(XSCHEM_HOME)
+	rm -f $@
+	$(XSCHEM) --tcl '$(XSCHEM_SETUP)' --command 'xschem set format lvs_format; xschem netlist' \
+		-o $(@D) -N $(@F) $<
+	test -s $@
+
+# LAYOUT
+build/fdda/fdda.gds: $(sort layout/fdda.tcl $(wildcard layout/*.tcl)) $(SIZES)
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) layout/fdda.tcl < /dev/null
+	test -s $@

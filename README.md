@@ -1,0 +1,46 @@
+# nil-settle
+
+nil-settle sizes the driver amplifier of a SAR ADC from the converter's own numbers, such as its resolution, conversion rate, full scale and DAC load. It follows the settling and mismatch equations of the paper "Power-adaptive bio-impedance read-out front end with a dual-DAC hybrid SAR ADC" where they hold, and a large-signal settling model where they do not.
+
+We prove the tool on one block, `fdda`. It is a fully differential difference amplifier with common-mode feedback, built on SKY130 from the kit's 5 V transistors, MIM capacitors and poly resistors. It runs at 3.3 V in unity gain and drives 2 pF per side, the capacitive DAC of a 12-bit, 6.5 MS/s converter.
+
+Every figure that the tool predicts is held against ngspice on the extracted layout. One file of sizes, `designs/fdda_sizes.json`, feeds both the schematic and the layout.
+
+## Running it
+
+On a fresh machine, from the repository's root, one command installs what the project needs, builds every netlist and the layout from source, and runs the sign-off:
+
+```
+bash .ci/run
+```
+
+The tests run with:
+
+```
+make test
+```
+
+`make all` builds the views alone, and `make test` runs `python3 -m pytest -q`.
+
+## Tools
+
+The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KLayout, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/fdda.toml` judges the built block with DRC, LVS, extraction and the benches at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or built yet are listed in `signoff/pending`, which the CI run prints at its end.
+
+## What is built
+
+| File | Made from | By |
+|---|---|---|
+| `build/fdda/fdda.sch` | `xschem/fdda.sch` and the sizes | netlist writer |
+| `build/fdda/fdda.spice` | `build/fdda/fdda.sch` | xschem |
+| `build/benches/NAME.spice` | `xschem/tb_NAME.sch` and the sizes | netlist writer with `--subset`, then xschem |
+| `build/fdda/fdda.gds` | `layout/fdda.tcl` and the sizes | Magic |
+
+The netlist writer sets W, L, nf and the multiplier of each kit device in a schematic from the sizes file:
+
+```
+python3 -m nil_settle.writer SCHEMATIC SIZES OUTPUT [--subset]
+```
+
+It stops without writing anything when a kit device has no entry, an entry has no instance, the sizes file is missing or garbled, or a size is not a positive number or has an unknown key. With `--subset`, used for testbenches that hold replicas of some block devices, entries with no instance are allowed.
+
+The block's netlist is `.subckt fdda` with the ports in the order of its symbol, `VDD VSS INP INN FBP FBN OUTP OUTN VCM CMS CMX IBIAS`. Devices are written in the kit's LVS form, which gives their sizes and m but no junction areas.
