@@ -1,0 +1,178 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CMFB BENCH} 0 -520 0 0 0.6 0.6 {}
+T {common-mode loop gain in unity gain, probed between CMS and CMX, at zero and at plus and minus 1 V input} 0 -470 0 0 0.3 0.3 {}
+T {SUPPLY, BIAS AND COMMON MODE} 0 -400 0 0 0.4 0.4 {}
+T {INPUTS} 0 -140 0 0 0.4 0.4 {}
+T {LOADS} 1440 -180 0 0 0.4 0.4 {}
+T {PROBE} 0 360 0 0 0.4 0.4 {}
+T {a voltage source from CMS to CMX and a current source into CMX} 0 400 0 0 0.3 0.3 {}
+N 40 -300 40 -280 {}
+N 40 -220 40 -200 {}
+N 200 -300 200 -280 {}
+N 200 -220 200 -200 {}
+N 360 -300 360 -280 {}
+N 360 -220 360 -200 {}
+N 40 -50 40 -30 {}
+N 40 30 40 50 {}
+N 200 -50 200 -30 {}
+N 200 30 200 50 {}
+N 1480 -110 1480 -90 {}
+N 1480 -30 1480 -10 {}
+N 1620 -110 1620 -90 {}
+N 1620 -30 1620 -10 {}
+N 1160 -220 1160 -200 {}
+N 1160 200 1160 220 {}
+N 1000 -120 1020 -120 {}
+N 1000 -80 1020 -80 {}
+N 1000 -40 1020 -40 {}
+N 1000 0 1020 0 {}
+N 1000 40 1020 40 {}
+N 1000 80 1020 80 {}
+N 1000 120 1020 120 {}
+N 1300 -80 1320 -80 {}
+N 1300 -40 1320 -40 {}
+N 1300 80 1320 80 {}
+N 40 510 40 530 {}
+N 40 590 40 610 {}
+N 200 510 200 530 {}
+N 200 590 200 610 {}
+C {devices/vsource.sym} 40 -250 0 0 {name=VVDD value=\{vdd\}}
+C {devices/lab_pin.sym} 40 -300 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 40 -200 0 0 {name=l2 lab=GND}
+C {devices/isource.sym} 200 -250 0 0 {name=IIBIAS value=10u}
+C {devices/lab_pin.sym} 200 -300 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -200 0 1 {name=l4 sig_type=std_logic lab=IBIAS}
+C {devices/vsource.sym} 360 -250 0 0 {name=VVCM value=\{vcm\}}
+C {devices/lab_pin.sym} 360 -300 0 1 {name=l5 sig_type=std_logic lab=VCM}
+C {devices/gnd.sym} 360 -200 0 0 {name=l6 lab=GND}
+C {devices/vsource.sym} 40 0 0 0 {name=VINP value=\{vcm+vd/2\}}
+C {devices/lab_pin.sym} 40 -50 0 1 {name=l7 sig_type=std_logic lab=INP}
+C {devices/gnd.sym} 40 50 0 0 {name=l8 lab=GND}
+C {devices/vsource.sym} 200 0 0 0 {name=VINN value=\{vcm-vd/2\}}
+C {devices/lab_pin.sym} 200 -50 0 1 {name=l9 sig_type=std_logic lab=INN}
+C {devices/gnd.sym} 200 50 0 0 {name=l10 lab=GND}
+C {devices/capa.sym} 1480 -60 0 0 {name=CLOADP m=1 value=2p}
+C {devices/lab_pin.sym} 1480 -110 0 1 {name=l11 sig_type=std_logic lab=OUTP}
+C {devices/gnd.sym} 1480 -10 0 0 {name=l12 lab=GND}
+C {devices/capa.sym} 1620 -60 0 0 {name=CLOADN m=1 value=2p}
+C {devices/lab_pin.sym} 1620 -110 0 1 {name=l13 sig_type=std_logic lab=OUTN}
+C {devices/gnd.sym} 1620 -10 0 0 {name=l14 lab=GND}
+C {fdda.sym} 1160 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} 1160 -220 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 1160 220 0 0 {name=l16 lab=GND}
+C {devices/lab_pin.sym} 1000 -120 0 0 {name=l17 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 1000 -80 0 0 {name=l18 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1000 -40 0 0 {name=l19 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l20 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1000 40 0 0 {name=l21 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 1000 80 0 0 {name=l22 sig_type=std_logic lab=CMX}
+C {devices/lab_pin.sym} 1000 120 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1320 -80 0 1 {name=l24 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1320 -40 0 1 {name=l25 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1320 80 0 1 {name=l26 sig_type=std_logic lab=CMS}
+C {devices/vsource.sym} 40 560 0 0 {name=VPROBE value="DC 0 AC 1"}
+C {devices/lab_pin.sym} 40 510 0 1 {name=l27 sig_type=std_logic lab=CMX}
+C {devices/lab_pin.sym} 40 610 0 1 {name=l28 sig_type=std_logic lab=CMS}
+C {devices/isource.sym} 200 560 2 0 {name=IPROBE value="DC 0 AC 0"}
+C {devices/lab_pin.sym} 200 510 0 1 {name=l29 sig_type=std_logic lab=CMX}
+C {devices/gnd.sym} 200 610 0 0 {name=l30 lab=GND}
+C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=1.85 vd=0 n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\}
+
+* The block has latched states, so each operating point is steered to the one in
+* which the outputs follow the input.
+.nodeset v(outp)=\{vcm+vd/2\} v(outn)=\{vcm-vd/2\} v(cms)=\{vcm\}
+.nodeset v(xdut.n1p)=\{n1p_start\} v(xdut.n1n)=\{n1n_start\}
+
+.control
+set num_threads=1
+
+* Bookkeeping vectors live in the const plot and outlast every run. A case whose
+* crossing is not measured keeps its margin at -1000 degrees.
+let worst_pm = 1e3
+let margin = -1e3
+let ugf_mhz = 0
+let n1p_zero = 0
+let n1n_zero = 0
+
+foreach input 0 1 -1
+  set case = zero
+  if $input gt 0
+    set case = plus
+  end
+  if $input lt 0
+    set case = minus
+  end
+  let margin = -1e3
+
+  * OPERATING POINT
+  * Node 1 starts 1.1 V below VDD at zero input, where the gates of the output
+  * devices pass the sink current. signoff runs ngspice in HSPICE mode, where a DC
+  * sweep solves each point afresh, so the points at plus and minus 1 V start
+  * from node 1 of the zero point instead.
+  alterparam vd = $input
+  if $input ne 0
+    alterparam n1p_start = $&n1p_zero
+    alterparam n1n_start = $&n1n_zero
+  end
+  reset
+  op
+  if $input eq 0
+    let n1p_zero = v(xdut.n1p)
+    let n1n_zero = v(xdut.n1n)
+  end
+  let output_cm = (v(outp) + v(outn))/2
+  let output_diff = v(outp) - v(outn)
+  echo \\"output_cm_\{$case\}_v = $&output_cm\\"
+
+  * In unity gain the right state has the input across the outputs and VCM as
+  * their mean. A wrong state lifts the crossing level out of reach, so that the
+  * crossing measure fails and voids the run.
+  let wrong = (abs(output_cm - v(vcm)) gt 0.1) or (abs(output_diff - $input) gt 0.05)
+  set crossing = 0
+  if wrong
+    echo \\"The operating point at $input V input is not the unity-gain state.\\"
+    set crossing = 1e3
+  end
+
+  * LOOP GAIN
+  * The probe is a voltage source (first run) and a current source into CMX
+  * (second run), combined after Tian. The CMX gate loads the sense node, whose
+  * impedance is high, so that voltage injection alone reads the margin high.
+  ac dec 50 1 1g
+  let v_voltage = v(cmx)
+  let i_voltage = i(vprobe)
+  set voltage_run = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 50 1 1g
+  let v1 = \{$voltage_run\}.v_voltage
+  let i1 = \{$voltage_run\}.i_voltage
+  let v2 = v(cmx)
+  let i2 = i(vprobe)
+  let loop_gain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+  let loop_db = db(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+
+  * MARGIN
+  meas ac crossing_\{$case\}_hz when loop_db=$crossing
+  meas ac phase_\{$case\}_deg find loop_phase when loop_db=$crossing
+  * wrapped to -180 to 180 degrees
+  let margin = 180 + phase_\{$case\}_deg - 360*floor((360 + phase_\{$case\}_deg)/360)
+  echo \\"pm_\{$case\}_deg = $&margin\\"
+  if margin lt worst_pm
+    let worst_pm = margin
+  end
+  if $input eq 0
+    let ugf_mhz = crossing_\{$case\}_hz/1e6
+  end
+end
+
+* FIGURES
+echo \\"pm_deg = $&worst_pm\\"
+echo \\"ugf_mhz = $&ugf_mhz\\"
+.endc"}
