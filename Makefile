@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/sky130A/libs.tech
 SIZES := designs/fdda_sizes.json
 WRITER := python3 -m nil_settle.writer
 WRITER_SOURCE := nil_settle/writer.py
-BENCHES := settle offset loop cmfb
+BENCHES := settle offset loop cmfb powerup
 
 # Our instance names already begin with X, so the kit's spiceprefix is turned
 # off. With it, XM_IN1 would be netlisted as XXM_IN1. build/fdda comes first in

@@ -47,10 +47,8 @@ set netlist {
     XM_BP     pfet_g5v0d10v5     vbp    vbp    VDD    VDD
     XM_SP     pfet_g5v0d10v5     su     cmd    VDD    VDD
     XM_SD     nfet_g5v0d10v5     su     IBIAS  VSS    VSS
-    XM_SW1    nfet_g5v0d10v5     n1p    su     u1     VSS
-    XM_SW2    nfet_g5v0d10v5     n1n    su     u2     VSS
-    XM_SU1    nfet_g5v0d10v5     u1     IBIAS  VSS    VSS
-    XM_SU2    nfet_g5v0d10v5     u2     IBIAS  VSS    VSS
+    XM_SW1    nfet_g5v0d10v5     n1p    su     sf2    VSS
+    XM_SW2    nfet_g5v0d10v5     n1n    su     sf1    VSS
 }
 
 # FLOORPLAN
@@ -63,8 +61,8 @@ set floorplan {
     {XM_CA XM_SW1 XM_TAIL3 | XM_TAIL4 XM_SW2 XM_CB}
     {XM_SK1 XM_TAIL1 | XM_TAIL2 XM_SK2}
     {XM_IN1 XM_FB1 | XM_FB2 XM_IN2}
-    {XC_CM XC_C1 XR_Z1 XR_S1 XC_S1 XM_SU1 XM_CT1 XM_BN XR_CA XR_DI |
-     XR_DF XR_CM XM_BM XM_CT2 XM_SU2 XC_S2 XR_S2 XR_Z2 XC_C2 XM_SD}
+    {XC_CM XC_C1 XR_Z1 XR_S1 XC_S1 XM_CT1 XM_BN XR_CA XR_DI |
+     XR_DF XR_CM XM_BM XM_CT2 XC_S2 XR_S2 XR_Z2 XC_C2 XM_SD}
     {XM_SP XM_OUT1 XM_TR1 XR_TR1 XM_CD XM_LD1 |
      XM_LD2 XM_CE XR_TR2 XM_TR2 XM_OUT2 XM_BP}
 }

@@ -14,7 +14,7 @@ T {output sense, error amplifier and its compensation} -300 -90 0 0 0.3 0.3 {}
 T {BIAS} 2160 -140 0 0 0.6 0.6 {}
 T {IBIAS mirrored to every branch} 2160 -90 0 0 0.3 0.3 {}
 T {START-UP} 2900 -140 0 0 0.6 0.6 {}
-T {pulls node 1 down while the CMFB amplifier is saturated} 2900 -90 0 0 0.3 0.3 {}
+T {ties node 1 to the feedback tails while the CMFB amplifier is saturated} 2900 -90 0 0 0.3 0.3 {}
 N 220 -570 220 -500 {lab=si1}
 N 220 -500 220 -410 {lab=si1}
 N 220 -500 350 -500 {lab=si1}
@@ -185,17 +185,11 @@ N 3020 230 3020 300 {lab=su}
 N 2960 130 2980 130 {lab=cmd}
 N 2960 330 2980 330 {lab=IBIAS}
 N 3020 230 3280 230 {lab=su}
-N 3320 260 3320 350 {lab=u1}
+N 3320 260 3320 300 {lab=sf2}
 N 3320 180 3320 200 {lab=n1p}
-N 3260 380 3280 380 {lab=IBIAS}
-N 3320 380 3320 410 {lab=VSS}
-N 3320 410 3320 430 {lab=VSS}
 N 3320 230 3420 230 {lab=VSS}
-N 3620 260 3620 350 {lab=u2}
+N 3620 260 3620 300 {lab=sf1}
 N 3620 180 3620 200 {lab=n1n}
-N 3560 380 3580 380 {lab=IBIAS}
-N 3620 380 3620 410 {lab=VSS}
-N 3620 410 3620 430 {lab=VSS}
 N 3620 230 3720 230 {lab=VSS}
 N 3560 230 3580 230 {lab=su}
 N 3020 100 3020 130 {lab=VDD}
@@ -736,19 +730,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=""}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3300 380 0 0 {name=XM_SU1
-W=27
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=""}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 230 0 0 {name=XM_SW2
 W=2
 L=1
@@ -762,29 +743,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=""}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 380 0 0 {name=XM_SU2
-W=27
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=""}
 C {devices/lab_wire.sym} 3140 230 0 0 {name=l91 sig_type=std_logic lab=su}
-C {devices/lab_wire.sym} 3320 300 0 0 {name=l92 sig_type=std_logic lab=u1}
+C {devices/lab_pin.sym} 3320 300 0 1 {name=l92 sig_type=std_logic lab=sf2}
 C {devices/lab_pin.sym} 3320 180 0 1 {name=l93 sig_type=std_logic lab=n1p}
-C {devices/lab_pin.sym} 3260 380 0 0 {name=l94 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 3320 430 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3420 230 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 3620 300 0 0 {name=l97 sig_type=std_logic lab=u2}
+C {devices/lab_pin.sym} 3620 300 0 1 {name=l97 sig_type=std_logic lab=sf1}
 C {devices/lab_pin.sym} 3620 180 0 1 {name=l98 sig_type=std_logic lab=n1n}
-C {devices/lab_pin.sym} 3560 380 0 0 {name=l99 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 3620 430 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3720 230 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3560 230 0 0 {name=l102 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 3020 80 0 1 {name=l103 sig_type=std_logic lab=VDD}
