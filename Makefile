@@ -61,7 +61,7 @@ build/benches/%.sch: xschem/tb_%.sch $(SIZES) $(WRITER_SOURCE)
 	$(WRITER) --subset $< $(SIZES) $@
 
 # lvs_netlist would wrap a testbench in .subckt too, so the bench netlist
-# selects lvs_format by hand.
+# selects lvs_format explicitly.
 build/benches/%.spice: build/benches/%.sch build/fdda/fdda.sch build/fdda/fdda.sym | $(XSCHEM_HOME)
 	rm -f $@
 	$(XSCHEM) --tcl '$(XSCHEM_SETUP)' --command 'xschem set format lvs_format; xschem netlist' \

@@ -133,7 +133,8 @@ end
 * FALLING SLEW RATE
 * OUTN falls on the rising step and OUTP on the step back. A crossing is the first sample
 * past its level, which is within the 0.1 ns step. An edge that does not fall from its
-* start to its end counts as 0 V/us.
+* start to its end counts as 0 V/us. Both crossings in one step are taken as one step
+* apart, since a zero interval would void the run.
 meas tran outn_start find v(outn) at=$&t_rise
 meas tran outn_end find v(outn) at=$&t_fall
 meas tran outp_start find v(outp) at=$&t_fall
@@ -145,7 +146,11 @@ if swing gt 0
   let outn_20 = vecmin(time + 1 - window_rise * (v(outn) lt outn_start - 0.2 * swing))
   let outn_80 = vecmin(time + 1 - window_rise * (v(outn) lt outn_start - 0.8 * swing))
   if outn_80 lt t_fall
-    let sr_outn = 0.6e-6 * swing / (outn_80 - outn_20)
+    let interval = outn_80 - outn_20
+    if interval lt 1e-10
+      let interval = 1e-10
+    end
+    let sr_outn = 0.6e-6 * swing / interval
   end
 end
 let sr_outp = 0
@@ -155,7 +160,11 @@ if swing gt 0
   let outp_20 = vecmin(time + 1 - window_fall * (v(outp) lt outp_start - 0.2 * swing))
   let outp_80 = vecmin(time + 1 - window_fall * (v(outp) lt outp_start - 0.8 * swing))
   if outp_80 lt t_end
-    let sr_outp = 0.6e-6 * swing / (outp_80 - outp_20)
+    let interval = outp_80 - outp_20
+    if interval lt 1e-10
+      let interval = 1e-10
+    end
+    let sr_outp = 0.6e-6 * swing / interval
   end
 end
 let sr_fall_vus = sr_outn

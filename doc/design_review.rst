@@ -1,0 +1,174 @@
+Design review: findings and coverage
+====================================
+
+This table follows each finding of the plan's review ("Design review of the plan", serious and minor findings) and each case of the second review of the plan, through the project. For each we give the failing case in a few words, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+
+The figures come from sign-off run 1 (``signoff run signoff/fdda.toml`` on the extracted first cut, described under "Run 1" below) unless a row names another run.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Low-side tails leave saturation at full scale with VCM at 1.65 V.
+     - serious
+     - VCM is 1.85 V. The offset bench also solves the block at plus and minus 1 V DC differential and prints the worst vds minus vdsat of the four tails and four pair devices.
+     - Own stretch row headroom (offset.sat_margin_mv, at least 0 mV) at every corner: 155.9 mV at tt, 159.6 mV at ss_hot and 162.5 mV at ff_cold in run 1. The worst device is always the low-side tail. The crossings stay on nil-settle:study:crossings.
+   * - R2
+     - Offset far over 6 mV with 80/4 tails and 20/2 loads.
+     - serious
+     - Tails of 1,920 um2, loads of 1,728 um2 and pair devices of 500 um2, sized from the plan's offset budget. The mismatch table that would size them properly is not built.
+     - Binding row offset, 40 samples on the extracted block: not judged in run 1. 2 of the 40 samples stopped on an ngspice overflow, and 10 settled on a latched operating point with the common mode near a rail, which this cut's offset bench does not reject. The other 30 spread with a sigma of 5.7 mV, so three sigma is about 17 mV against 6 mV. Held on fdda:spec:offset. Mismatch table: nil-settle:tool:gmid_tables.
+   * - R3
+     - CMFB loop ten times faster than the differential loop.
+     - serious
+     - The CMFB steers a degenerated trim slice of about one ninth of the load current, and the loads sit on a fixed bias. Its crossing is now below the differential one, but its margin is poor, and at full scale it is negative. We found the cause: the output conductance of the feedback pair's tails feeds the output common mode back into node 1 with a positive loop gain of about 15, which the CMFB must overcome. Not fixed in this cut.
+     - cmfb bench (Tian probe between CMS and CMX at zero and plus and minus 1 V input), binding row cm_phase_margin: -30.6 degrees at tt, -20.1 at ss_hot and -37.1 at ff_cold in run 1, worst of the three inputs, with crossings of 5.1 to 8.6 MHz. Held on fdda:spec:cm_phase_margin.
+   * - R4
+     - The prediction checks could not catch a factor of 2.
+     - serious
+     - Not built yet. The single-pair simulation and the level-two comparisons come with the tool.
+     - nil-settle:tool:predictions and nil-settle:tool:gmid_tables.
+   * - R5
+     - Unit capacitor sized in capacitive-DAC LSBs.
+     - serious
+     - Not built yet. DNL is to be counted in converter LSBs.
+     - nil-settle:tool:invariants and nil-settle:tool:dnl_monte_carlo.
+   * - R6
+     - A Monte Carlo at the exact boundary is decided by its seed.
+     - serious
+     - Not built yet. 20,000 fixed-seed samples, the upper 95 percent bound, and a unit 5 percent small that must fail.
+     - nil-settle:tool:dnl_monte_carlo.
+   * - R7
+     - Sized at tt, the block misses settling at ss_hot.
+     - serious
+     - The settle bench runs at every corner and, for the yield row, 40 samples at ss_hot. The block misses both rows, for the reason given under R3, not for lack of bandwidth.
+     - Binding rows settling (33,131 uV at tt, 1.82 V at ss_hot and 1.0 V at ff_cold in run 1) and low_voltage_yield (none of the 35 samples that finished settled in run 1. Four stopped on a division by zero in the slew-rate measure, which the bench now guards, and one ran into signoff's time-out). Held on fdda:spec:settling and fdda:spec:low_voltage_yield.
+   * - R8
+     - One Tian probe cannot measure the differential loop.
+     - serious
+     - The loop bench breaks both feedback wires with a Tian probe each, in antiphase. Voltage injection alone read 6 degrees high on a macromodel that loads the FB pins, so the bench keeps the current injection too.
+     - ``tests/test_loop_bench.py``: two-pole macromodel with its margin worked out in closed form (60.07 degrees measured as 60.07), a model 8 degrees lower that must not pass, and a wrong operating point that must void the run.
+   * - R9
+     - Second pole without node 1, and Cc of 0.2 pF fails the margin.
+     - serious
+     - Cc is 0.39 pF. The tool's p2 formula comes with the tool (nil-settle:tool:equations).
+     - Binding row phase_margin, worst of zero and plus and minus 1 V input: 70.8 degrees at tt, 72.8 at ss_hot and 67.8 at ff_cold in run 1, with crossings of 8.6 to 15.2 MHz.
+   * - R10
+     - A series NMOS in triode cannot be the nulling resistor.
+     - serious
+     - The nulling resistor is res_high_po (1.41 um by 4 um, about 1.3 kOhm).
+     - Binding row phase_margin, as for R9.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The sink must carry SR (Ct + Cc) plus the first stage's current through Cc.
+     - minor
+     - The sinks carry about 90 uA, the plan's budget, which does not meet this rule. The rule comes with level two of the tool.
+     - settle.sr_fall_vus is printed at every corner: 13.7 V/us at ss_hot and 27.1 V/us at ff_cold in run 1. At tt the falling edge never reached its end, so the bench printed 0.
+   * - Noise and THD stretch rows out of reach.
+     - minor
+     - Expected to be missed, as the plan says.
+     - nil-settle:bench:noise and nil-settle:bench:thd.
+   * - A negative Veff or slew budget passes max() silently.
+     - minor
+     - Range checks on every input come with the equation engine.
+     - nil-settle:tool:equations.
+   * - No bench starts from zero.
+     - minor
+     - See case 1 of the second review below.
+     - Power-up run below, and nil-settle:study:crossings.
+   * - ngspice start-up time with the whole model library.
+     - minor
+     - signoff loads one section of the library. One extracted settle run was timed.
+     - one extracted settle run at tt took 146 s of wall time in run 1, with the other benches on the same cores.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - What we found and did
+     - Covered by
+   * - 1
+     - The block latches with both outputs at 0 V on power-up.
+     - Held. In a schematic run at tt, the first start-up circuit freed the latch but threw the outputs to VDD, and the common mode then cycled from rail to rail. The start-up switches now lie across the feedback devices, so they hand the starved device's tail current back to node 1 and cannot overshoot. XR_CM is longer and the CMFB mirror devices smaller. In the power-up study (plain ngspice on the schematic) the common mode then comes within 20 mV of VCM in 4.8 us or less at every corner, for ramps of 0.1, 1 and 10 us. On the extracted block it still oscillates after power-up, for the CMFB margin under R3.
+     - Power-up bench in signoff at every corner, own stretch row powerup: -1,863 mV at tt, -1,860 mV at ss_hot and -1,862 mV at ff_cold in run 1. Still open, held on fdda:spec:cm_phase_margin and nil-settle:study:crossings.
+   * - 2
+     - The settle bench passes a clipped or stuck output.
+     - Held for the plan's bench. The settle bench now also compares each final differential output with the applied input. Beyond 8 mV (the offset limit plus 2 mV of gain error) it prints settled = 0 and the deviation as error_uv.
+     - The settle bench, checked in a private run on a behavioural stand-in that clips (settled = 0, error_uv of 400,000).
+   * - 3
+     - The unit capacitor is sized with a constant sigma_c, while MIM mismatch scales with area.
+     - Held for the plan. Not built yet. The rule for the tool: size Co and draw the Monte Carlo with area-scaled mismatch from the kit's data, and report the paper's constant-sigma_c result and its sqrt(2) ratio only as a comparison.
+     - nil-settle:tool:dnl_monte_carlo.
+   * - 4
+     - The tool can size a DAC far larger than the load its driver is sized for.
+     - Held for the plan. Not built yet. The rule for the tool: after sizing Co, compare 2^Nc Co plus parasitics with Ct, and stop with an error that names both values when the DAC is larger.
+     - nil-settle:tool:equations.
+
+Run 1
+-----
+
+Run 1 is the CI run of commit ab94fe2, ``bash .ci/run`` in a clean clone with an empty HOME. It builds every view from source and runs ``signoff run signoff/fdda.toml`` whole. It took 33 minutes on 8 cores, of which the spec check took 1,970 s.
+
+- DRC, LVS with device sizes and extraction passed. The layout's bounding box is 68,861 um2, against the 40,000 um2 of the area stretch row.
+- The benches ran on the extracted netlist with wiring capacitance (3.2 pF in all). An RC extraction in a trial run gave 46,806 wire resistors, which we leave for a later cut.
+- The verdict was SIGNOFF OPEN, with every miss on ``signoff/pending``.
+
+Nominal figures on the extracted block:
+
+============================  ==========  ==========  ==========
+Figure                        tt          ss_hot      ff_cold
+============================  ==========  ==========  ==========
+settle.error_uv               33,131      1,820,104   999,016
+settle.settled                0           0           0
+settle.sr_fall_vus            0           13.7        27.1
+offset.vocm_err_mv            3.0         7.7         2.3
+offset.idd_ua                 344.3       325.2       371.0
+offset.itail_ua               30.1        30.1        30.1
+offset.isink_ua               91.3        81.9        104.1
+offset.sat_margin_mv          155.9       159.6       162.5
+loop.pm_deg                   70.8        72.8        67.8
+loop.ugf_mhz                  11.4        8.6         15.2
+cmfb.pm_deg                   -30.6       -20.1       -37.1
+cmfb.ugf_mhz                  6.7         5.1         8.6
+powerup.cm_err_mv             -1,863      -1,860      -1,862
+============================  ==========  ==========  ==========
+
+The supply current (344.3 uA at tt against 400 uA), the output common-mode error and the differential phase margin are met.
+
+Settle bench accuracy
+---------------------
+
+The full-scale step does not settle on this cut, so we checked the bench's tolerances with steps of 0.5 V differential. We ran the bench's deck with that one change on the schematic at tt, in plain ngspice.
+
+======================================  ===========  ==========  ==========  ========
+Settings                                error (uV)   t (ns)      SR (V/us)   run time
+======================================  ===========  ==========  ==========  ========
+reltol 1e-5, vntol 1e-8, step 0.1 ns    18.4533      61.35       13.145      13 s
+reltol 1e-6, vntol 1e-9, step 0.01 ns   18.4581      61.43       13.122      16 min
+======================================  ===========  ==========  ==========  ========
+
+The error agrees within 0.03 percent and the settling time within 0.1 ns, so the bench's settings resolve the 244 uV row with a wide margin.
