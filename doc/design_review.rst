@@ -30,7 +30,7 @@ Serious findings
    * - R3
      - CMFB loop ten times faster than the differential loop.
      - serious
-     - The CMFB steers a degenerated trim slice of about one ninth of the load current, and the loads sit on a fixed bias. Its crossing is now below the differential one, but its margin is poor, and at full scale it is negative. We found the cause: the output conductance of the feedback pair's tails feeds the output common mode back into node 1 with a positive loop gain of about 15, which the CMFB must overcome. Not fixed in this cut.
+     - The CMFB steers a degenerated trim slice of about one ninth of the load current, and the loads sit on a fixed bias. Its crossing is now below the differential one, but on the extracted block its margin is near zero at zero input (-11.4 to 2.6 degrees in run 1) and negative at full scale. We found the cause: the output conductance of the feedback pair's tails feeds the output common mode back into node 1 with a positive loop gain of about 15, which the CMFB must overcome. Not fixed in this cut.
      - cmfb bench (Tian probe between CMS and CMX at zero and plus and minus 1 V input), binding row cm_phase_margin: -30.6 degrees at tt, -20.1 at ss_hot and -37.1 at ff_cold in run 1, worst of the three inputs, with crossings of 5.1 to 8.6 MHz. Held on fdda:spec:cm_phase_margin.
    * - R4
      - The prediction checks could not catch a factor of 2.
