@@ -51,7 +51,7 @@ Serious findings
      - Sized at tt, the block misses settling at ss_hot.
      - serious
      - The settle bench runs at every corner and, for the yield row, 40 samples at ss_hot. The block misses both rows, for the reason given under R3, not for lack of bandwidth.
-     - Binding rows settling (33,131 uV at tt, 1.82 V at ss_hot and 1.0 V at ff_cold in run 1) and low_voltage_yield (none of the 35 samples that finished settled in run 1. Four stopped on a division by zero in the slew-rate measure, which the bench now guards, and one ran into signoff's time-out). Held on fdda:spec:settling and fdda:spec:low_voltage_yield.
+     - Binding rows settling (33,131 uV at tt, 1.82 V at ss_hot and 1.0 V at ff_cold in run 1) and low_voltage_yield (none of the 35 samples that finished settled in run 1. Four stopped on a division by zero in the slew-rate measure, which the bench now guards, and one ran into signoff's time-out. In the CI run of fd69c34, with that guard, 3 samples stopped on an ngspice overflow as the block ran away, 1 ran into the time-out, and none of the other 36 settled). Held on fdda:spec:settling and fdda:spec:low_voltage_yield.
    * - R8
      - One Tian probe cannot measure the differential loop.
      - serious

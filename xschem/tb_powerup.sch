@@ -69,22 +69,22 @@ C {devices/gnd.sym} 1480 -10 0 0 {name=l24 lab=GND}
 C {devices/capa.sym} 1620 -60 0 0 {name=CLOADN m=1 value=2p}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 1620 -10 0 0 {name=l26 lab=GND}
-C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=1.85 ramp=1u t_end=10u
-.csparam t_end=\{t_end\}
+C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=1.85 ramp=1u t_end=10u t_hold=\{t_end-2u\}
+.csparam t_end=\{t_end\} t_hold=\{t_hold\}
 
 .control
-* Every node starts at 0 V, so the run is a power-up from zero (design review, second
-* review case 1). The outputs must reach VCM and stay there.
+* Every node starts at 0 V, so the run is a power-up from zero (Cases from a second
+* review of the plan, case 1). The outputs must reach VCM and stay there.
 tran 1n $&t_end uic
 let cm_error = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let differential = 1000 * (v(outp) - v(outn))
 
 * WORST ERROR OVER THE LAST TWO MICROSECONDS
 * A ringing output can cross VCM at any one instant, so we take the extremes.
-meas tran cm_high max cm_error from=8u to=$&t_end
-meas tran cm_low min cm_error from=8u to=$&t_end
-meas tran vd_high max differential from=8u to=$&t_end
-meas tran vd_low min differential from=8u to=$&t_end
+meas tran cm_high max cm_error from=$&t_hold to=$&t_end
+meas tran cm_low min cm_error from=$&t_hold to=$&t_end
+meas tran vd_high max differential from=$&t_hold to=$&t_end
+meas tran vd_low min differential from=$&t_hold to=$&t_end
 let cm_err_mv = cm_high
 if abs(cm_low) gt abs(cm_high)
   let cm_err_mv = cm_low
