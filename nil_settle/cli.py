@@ -49,10 +49,10 @@ def size_lines(report):
         ("boundary unit, 3 sigma = 0.5 LSB", "unit", "boundary", "F"),
         ("unit on the MIM grid", "unit", "unit", "F"),
         ("square side", "unit", "side", "m"),
-        ("sigma of one unit", "unit", "sigma_unit", ""),
-        ("3 sigma DNL, converter LSBs", "unit", "three_sigma_lsb", ""),
-        ("margin to 0.5 LSB", "unit", "margin_lsb", ""),
-        ("3 sigma DNL, capacitive-DAC LSBs", "unit", "three_sigma_dac_lsb", ""),
+        ("sigma of one unit", "unit", "sigma_unit", "%"),
+        ("3 sigma DNL, converter LSBs", "unit", "three_sigma_lsb", "LSB"),
+        ("margin to 0.5 LSB", "unit", "margin_lsb", "LSB"),
+        ("3 sigma DNL, capacitive-DAC LSBs", "unit", "three_sigma_dac_lsb", "LSB"),
         ("unit if sized in capacitive-DAC LSBs", "unit", "boundary_in_dac_lsbs", "F"),
         ("paper's constant sigma_c, boundary", "unit_paper", "boundary", "F"),
         ("paper's constant sigma_c, on the grid", "unit_paper", "unit", "F"),
@@ -62,7 +62,12 @@ def size_lines(report):
         cells = []
         for scheme in SCHEMES:
             value = report["schemes"][scheme][part][key]
-            cells.append(show(value, unit) if unit else f"{value:.4g}")
+            if unit == "%":
+                cells.append(f"{100 * value:.4f} %")
+            elif unit == "LSB":
+                cells.append(f"{value:.4f}")
+            else:
+                cells.append(show(value, unit))
         lines.append(f"{label:36} {cells[0]:>14} {cells[1]:>14}")
 
     area = [report["schemes"][s]["unit"]["boundary"] for s in SCHEMES]
