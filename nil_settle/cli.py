@@ -110,6 +110,10 @@ def run_dnl(arguments):
             inputs.resolution, inputs.capacitive_bits, scheme, unit["sigma_unit"],
             samples=arguments.samples,
         )
+        normalised = dnl.worst_case_dnl(
+            inputs.resolution, inputs.capacitive_bits, scheme, unit["sigma_unit"],
+            samples=arguments.samples, normalised=True,
+        )
         passed = result.upper_three_sigma_lsb < float(DNL_LIMIT)
         if not passed:
             failed.append(scheme)
@@ -119,12 +123,15 @@ def run_dnl(arguments):
             "closed_form_three_sigma_lsb": closed,
             "monte_carlo": vars(result).copy(),
             "passed": passed,
+            "normalised_three_sigma_lsb": normalised.three_sigma_lsb,
         }
         print(
             f"{scheme:13} unit {show(unit['unit'], 'F')}: 3 sigma {result.three_sigma_lsb:.4f} LSB "
             f"(closed form {closed:.4f}), upper 95 percent bound {result.upper_three_sigma_lsb:.4f}, "
             f"{'below' if passed else 'not below'} {float(DNL_LIMIT)} LSB; {result.transition}"
         )
+        print(f"{'':13} with each DAC taken against its own drawn total: 3 sigma "
+              f"{normalised.three_sigma_lsb:.4f} LSB; {normalised.transition}")
 
     output = Path(arguments.output) / f"{Path(arguments.inputs).stem}.json"
     write_json(output, report)

@@ -22,6 +22,7 @@ class DnlResult:
     upper_three_sigma_lsb: float
     three_sigma_cdac_lsb: float
     transition: str
+    normalised: bool = False
 
 
 # INPUT CHECKS
@@ -103,7 +104,9 @@ def chi_square_quantile(probability, degrees):
 
 
 # MONTE CARLO
-def worst_case_dnl(N, Nc, scheme, sigma_unit, samples=20000, seed=SEED):
+def worst_case_dnl(N, Nc, scheme, sigma_unit, samples=20000, seed=SEED, normalised=False):
+    """With normalised, each DAC's thresholds are taken against its own drawn total,
+    as in a DAC that samples the input on the same array; the paper's model is not."""
     check(N, Nc, scheme, sigma_unit, samples)
     M = N - Nc
     names = labels(scheme, Nc, M)
@@ -117,6 +120,8 @@ def worst_case_dnl(N, Nc, scheme, sigma_unit, samples=20000, seed=SEED):
     for start in range(0, samples, block):
         count = min(block, samples - start)
         units = 1 + sigma_unit * rng.standard_normal((count, dacs, 1 << Nc))
+        if normalised:
+            units *= (1 << Nc) / units.sum(axis=2, keepdims=True)
         dnl = block_dnl(units, scheme, Nc, M)
         total += dnl.sum(axis=0)
         square_total += np.square(dnl).sum(axis=0)
@@ -134,4 +139,5 @@ def worst_case_dnl(N, Nc, scheme, sigma_unit, samples=20000, seed=SEED):
         upper_three_sigma_lsb=3 * sigma * upper,
         three_sigma_cdac_lsb=3 * sigma / (1 << M),
         transition=names[worst],
+        normalised=normalised,
     )

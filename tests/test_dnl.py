@@ -77,3 +77,11 @@ def test_upper_bound(conventional, dual):
 def test_bad_input(arguments, name):
     with pytest.raises(ValueError, match=name):
         worst_case_dnl(*arguments)
+
+
+# NORMALISED DACS
+def test_normalised_dual_dac_loses_the_root_two():
+    normalised = worst_case_dnl(N, NC, "dual", SIGMA_UNIT, normalised=True)
+    assert normalised.normalised
+    assert normalised.sigma_lsb == pytest.approx(CONVENTIONAL_SIGMA, rel=0.03)
+    assert normalised.sigma_lsb != pytest.approx(DUAL_SIGMA, rel=0.03)
