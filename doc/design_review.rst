@@ -40,13 +40,13 @@ Serious findings
    * - R5
      - Unit capacitor sized in capacitive-DAC LSBs.
      - serious
-     - Not built yet. DNL is to be counted in converter LSBs.
-     - nil-settle:tool:invariants and nil-settle:tool:dnl_monte_carlo.
+     - DNL is counted in converter LSBs, with the capacitive step weighted by 2^(N-Nc). The report gives the capacitive-DAC figure beside it and never sizes by it. For the proof block that figure's unit is 15.0 fF, whose 3 sigma DNL is about 16 converter LSBs.
+     - ``tests/test_equations.py`` (the weight), and ``tests/test_unit_capacitor.py``, whose Monte Carlo at the unit sized in capacitive-DAC LSBs finds 3 sigma of 0.5 capacitive-DAC LSB and 2^(N-Nc) times that in converter LSBs.
    * - R6
      - A Monte Carlo at the exact boundary is decided by its seed.
      - serious
-     - Not built yet. 20,000 fixed-seed samples, the upper 95 percent bound, and a unit 5 percent small that must fail.
-     - nil-settle:tool:dnl_monte_carlo.
+     - 20,000 samples with a fixed seed, judged by the upper 95 percent bound of 3 sigma. The unit is sized 2.5 percent below the limit and rounded up on the MIM grid, and the report states the margin that remains.
+     - ``tests/test_unit_capacitor.py``: at the sized unit the bound is below 0.5 LSB for both schemes, a unit 5 percent below the boundary fails, and ``nil-settle dnl --unit`` exits 1 at that unit and 0 at 5 percent above.
    * - R7
      - Sized at tt, the block misses settling at ss_hot.
      - serious
@@ -60,7 +60,7 @@ Serious findings
    * - R9
      - Second pole without node 1, and Cc of 0.2 pF fails the margin.
      - serious
-     - Cc is 0.39 pF. The tool's p2 formula comes with the tool (nil-settle:tool:equations).
+     - Cc is 0.39 pF. The tool's p2 formula comes with its second level (nil-settle:tool:sizing).
      - Binding row phase_margin, worst of zero and plus and minus 1 V input: 70.8 degrees at tt, 72.8 at ss_hot and 67.8 at ff_cold in run 1, with crossings of 8.6 to 15.2 MHz.
    * - R10
      - A series NMOS in triode cannot be the nulling resistor.
@@ -89,8 +89,8 @@ Minor findings
      - nil-settle:bench:noise and nil-settle:bench:thd.
    * - A negative Veff or slew budget passes max() silently.
      - minor
-     - Range checks on every input come with the equation engine.
-     - nil-settle:tool:equations.
+     - Every input of the equation engine is range-checked, and a value out of range stops the tool with its name.
+     - ``tests/test_inputs.py``: a value just past each limit, each missing input, and garbled values. ``tests/test_equations.py`` and ``tests/test_size.py`` hold It to the larger term in both orders.
    * - No bench starts from zero.
      - minor
      - See case 1 of the second review below.
@@ -114,19 +114,19 @@ Second review of the plan
    * - 1
      - The block latches with both outputs at 0 V on power-up.
      - Held. In a schematic run at tt, the first start-up circuit freed the latch but threw the outputs to VDD, and the common mode then cycled from rail to rail. The start-up switches now lie across the feedback devices, so they hand the starved device's tail current back to node 1 and cannot overshoot. XR_CM is longer and the CMFB mirror devices smaller. In the power-up study (plain ngspice on the schematic) the common mode then comes within 20 mV of VCM in 4.8 us or less at every corner, for ramps of 0.1, 1 and 10 us. On the extracted block it still oscillates after power-up, for the CMFB margin under R3.
-     - Power-up bench in signoff at every corner, own stretch row powerup: -1,863 mV at tt, -1,860 mV at ss_hot and -1,862 mV at ff_cold in run 1. Still open, held on fdda:spec:cm_phase_margin and nil-settle:study:crossings.
+     - Power-up bench in signoff at every corner, the block's own row powerup (a stretch row in run 1, binding since): -1,863 mV at tt, -1,860 mV at ss_hot and -1,862 mV at ff_cold in run 1. Still open, held on fdda:spec:powerup.
    * - 2
      - The settle bench passes a clipped or stuck output.
      - Held for the plan's bench. The settle bench now also compares each final differential output with the applied input. Beyond 8 mV (the offset limit plus 2 mV of gain error) it prints settled = 0 and the deviation as error_uv.
      - The settle bench, checked in a private run on a behavioural stand-in that clips (settled = 0, error_uv of 400,000).
    * - 3
      - The unit capacitor is sized with a constant sigma_c, while MIM mismatch scales with area.
-     - Held for the plan. Not built yet. The rule for the tool: size Co and draw the Monte Carlo with area-scaled mismatch from the kit's data, and report the paper's constant-sigma_c result and its sqrt(2) ratio only as a comparison.
-     - nil-settle:tool:dnl_monte_carlo.
+     - Held for the plan. The tool sizes Co and draws the Monte Carlo by the area law, from the kit's MIM mismatch (2.8 percent um). The paper's constant-sigma_c unit and its sqrt(2) ratio are reported beside it, and the area law's ratio is 2.
+     - ``tests/test_equations.py`` (both ratios, exactly) and ``tests/test_unit_capacitor.py``. The note "The equation engine" gives the figures.
    * - 4
      - The tool can size a DAC far larger than the load its driver is sized for.
-     - Held for the plan. Not built yet. The rule for the tool: after sizing Co, compare 2^Nc Co plus parasitics with Ct, and stop with an error that names both values when the DAC is larger.
-     - nil-settle:tool:equations.
+     - Held, and it holds for the proof block itself. The tool compares 2^Nc Co with its bottom-plate parasitic against Ct and stops with both values named. For the proof block's dual DAC that is 2.08 nF against 2 pF.
+     - ``tests/test_size.py``: a load 0.1 percent above the DAC passes and 0.1 percent below stops, and the proof block's command exits 1 naming both values. The sizing of the block by the tool waits on it (nil-settle:tool:sizing).
 
 Run 1
 -----

@@ -22,6 +22,17 @@ make test
 
 `make all` builds the views alone, and `make test` runs `python3 -m pytest -q`.
 
+## Sizing
+
+The equation engine reads a converter's inputs from a TOML file, such as `designs/fdda.toml` for the proof block:
+
+```
+nil-settle size designs/fdda.toml
+nil-settle dnl designs/fdda.toml
+```
+
+`size` prints the driver's bandwidth, slew rate and tail current for both DAC schemes and the DAC's unit capacitor, and writes the report as JSON to `build/size`. It stops with exit status 2 on a missing or out-of-range input, and with exit status 1 when the DAC sized for the DNL limit is larger than the load. `dnl` runs the behavioural DNL Monte Carlo of both schemes and writes `build/dnl`. The note "The equation engine" in doc/ describes both.
+
 ## Tools
 
 The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KLayout, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/fdda.toml` judges the built block with DRC, LVS, extraction and the benches at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or built yet are listed in `signoff/pending`, which the CI run prints at its end.
