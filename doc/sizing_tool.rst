@@ -42,7 +42,7 @@ Equations
 - Tail current. It,GBW = Veff Ct omega/2 (Eq. (3) of Section II-D) at the bound with the slew share, It,SR = SR Ct, and It is the larger of the two.
 - Unit capacitor. The worst-case DNL sigma is 2^(N-Nc) sqrt(2^Nc) sigma_u for one DAC and 2^(N-Nc) sqrt(2^(Nc+1)) sigma_u for the dual DAC, in converter LSBs. With Nc = N these are Eqs. (1) and (2) of Section II-B.
 
-The paper prints It,SR as SR/Ct (Eq. (4) of Section II-D). That has the units of A/F2, not of a current. ``tests/test_equations.py`` carries the units through sympy and shows both this and that SR Ct is a current. The plan gives the printed form's units as A/(s F2), which is itself off by a second.
+The paper prints It,SR as SR/Ct (Eq. (4) of Section II-D). That has the units of A/F2, not of a current. ``tests/test_equations.py`` carries the units through sympy and shows both this and that SR Ct is a current. The plan gives the printed form's units as A/(s F2), which has one second too many.
 
 The paper's Ct in Eq. (3) is ambiguous. We read it as the load of both sides, 2 Ct, because with Ct per side Veff Ct omega/2 gives half the current a pair needs for omega. The report states this reading. It stays an open hazard until the single-pair simulation of design review R4 settles it, and signoff/pending holds it under nil-settle:tool:equations.
 

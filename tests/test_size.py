@@ -104,6 +104,19 @@ def test_mim_constants_and_reference_match_the_kit():
     assert near(PROOF.reference_unit, sizing.mim_capacitance(10e-6), 1e-3)
 
 
+# UNIT AND DAC AGAINST A HAND CALCULATION
+def test_dual_unit_figures_match_the_hand_calculation():
+    weight = 2**5 * math.sqrt(2**8)
+    area = sizing.unit_capacitor(PROOF, "dual")
+    paper = sizing.unit_capacitor(PROOF, "dual", "constant")
+
+    assert near(area["boundary"], 206.6e-15 * (3 * weight * 2.807e-3 / 0.5) ** 2)
+    assert near(paper["boundary"], 206.6e-15 * 3 * weight * 2.807e-3 / 0.5)
+    assert near(area["sigma_unit"], 2.807e-3 * math.sqrt(206.6e-15 / area["unit"]))
+    assert near(area["three_sigma_lsb"], 3 * weight * area["sigma_unit"])
+    assert near(sizing.size(PROOF)["dac"], 128 * area["unit"] * 1.0062)
+
+
 # DAC AGAINST THE LOAD
 def test_proof_block_dac_exceeds_its_load():
     report = sizing.size(PROOF)
