@@ -31,7 +31,7 @@ def size_lines(report):
         ("GBW, requirement's bound", "gbw_required", "Hz"),
         ("omega, with the slew share", "omega_slew_share", "rad/s"),
         ("GBW, with the slew share", "gbw_slew_share", "Hz"),
-        ("slew rate SR", "slew_rate", "V/s"),
+        ("slew rate SR", "slew_rate", "V/us"),
         ("It,GBW at the requirement's bound", "tail_current_for_bandwidth_required", "A"),
         ("It,GBW with the slew share", "tail_current_for_bandwidth", "A"),
         ("It,SR = SR x Ct", "tail_current_for_slew", "A"),
@@ -39,7 +39,8 @@ def size_lines(report):
     )
     lines.append(f"{'Driver':36} {'conventional':>14} {'dual':>14}")
     for label, key, unit in rows:
-        cells = [show(report["schemes"][s]["driver"][key], unit) for s in SCHEMES]
+        scale = 1e-6 if unit == "V/us" else 1
+        cells = [show(scale * report["schemes"][s]["driver"][key], unit) for s in SCHEMES]
         lines.append(f"{label:36} {cells[0]:>14} {cells[1]:>14}")
     setters = [report["schemes"][s]["driver"]["tail_current_set_by"] for s in SCHEMES]
     lines.append(f"{'It set by':36} {setters[0]:>14} {setters[1]:>14}")

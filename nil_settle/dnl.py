@@ -47,6 +47,13 @@ def check(N, Nc, scheme, sigma_unit, samples):
 
 
 # TRANSITIONS
+# A cross step inside a resistive segment is linear in its position r, so its
+# variance, and the sample variance too, is a convex quadratic in r. Only the
+# two ends of each segment can hold the worst, and only they are computed.
+def segment_ends(M):
+    return sorted({0, (1 << M) - 2})
+
+
 def pairs(scheme):
     if scheme == "conventional":
         return [(0, 0)]
@@ -64,7 +71,7 @@ def labels(scheme, Nc, M):
             found.append(f"{scheme}, {low_dac}resistive step")
         elif M:
             found += [f"{scheme}, {low_dac}code {c} to {high_dac}code {c}, resistive step {r}"
-                      for c in range(codes) for r in range((1 << M) - 1)]
+                      for c in range(codes) for r in segment_ends(M)]
     return found
 
 
@@ -80,7 +87,7 @@ def block_dnl(units, scheme, Nc, M):
     totals = parts[:, :, 1:] @ code_bits.T
 
     columns = []
-    steps = np.arange(scale - 1)
+    steps = np.array(segment_ends(M))
     for low, high in pairs(scheme):
         boundary = scale * (totals[:, high, 1:] - totals[:, low, :-1]) - (scale - 1) * term[:, low, None]
         columns.append(boundary - 1)
