@@ -58,7 +58,7 @@ After sizing, the tool compares the DAC of the chosen scheme, 2^Nc Co with its b
 The proof block
 ---------------
 
-The figures below come from ``nil-settle size designs/fdda.toml`` at commit d6e594a.
+The figures below come from ``nil-settle size designs/fdda.toml`` at commit 84ebc53.
 
 =====================================  ============  ============
 Figure                                 conventional  dual
@@ -84,7 +84,7 @@ DNL Monte Carlo
 
 Like Eqs. (1) and (2), the model counts each threshold against the nominal unit. The command also reports the same draws with each DAC taken against its own drawn total, as a DAC that samples the input on its own array does.
 
-The run of ``nil-settle dnl designs/fdda.toml`` at commit 7cacfb3, each scheme at its own sized unit:
+The run of ``nil-settle dnl designs/fdda.toml`` at commit 84ebc53, each scheme at its own sized unit:
 
 =====================================  ============  ============
 Figure                                 conventional  dual
