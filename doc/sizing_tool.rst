@@ -80,7 +80,7 @@ For the proof block the tool stops. With the kit's MIM mismatch a 3 sigma DNL of
 DNL Monte Carlo
 ---------------
 
-``nil-settle dnl`` draws every unit of each capacitive DAC (2^Nc units, bit k owning 2^k of them and one terminating unit driven by an ideal resistive DAC), computes every code transition in converter LSBs, and takes the transition whose DNL has the largest sigma. For the dual DAC it also takes the transitions across the two DACs, in both orders. It uses 20,000 samples and seed 1, and reports 3 sigma with its upper 95 percent bound from the chi-square distribution.
+``nil-settle dnl`` draws every unit of each capacitive DAC (2^Nc units, bit k owning 2^k of them and one terminating unit driven by an ideal resistive DAC), computes every code transition in converter LSBs, and takes the transition whose DNL has the largest sigma. For the dual DAC it also takes the transitions across the two DACs, in both orders. A cross step inside a resistive segment is linear in its position, so its variance is largest at one of the segment's two ends, and only those are computed. It uses 20,000 samples and seed 1, and reports 3 sigma with its upper 95 percent bound from the chi-square distribution.
 
 Like Eqs. (1) and (2), the model counts each threshold against the nominal unit. The command also reports the same draws with each DAC taken against its own drawn total, as a DAC that samples the input on its own array does.
 

@@ -76,7 +76,7 @@ def labels(scheme, Nc, M):
 
 
 def block_dnl(units, scheme, Nc, M):
-    """DNL of every transition, in converter LSBs, one row per sample."""
+    """DNL of every transition that can be the worst, in converter LSBs, one row per sample."""
     scale = 1 << M
 
     # Unit 0 is the terminating unit, and bit k owns units 2^k to 2^(k+1) - 1

@@ -25,10 +25,6 @@ SIZING_MODEL = "area"
 COMPARISON_MODEL = "constant"
 
 
-class StopError(Exception):
-    pass
-
-
 def mim_capacitance(side):
     drawn = side + MIM_BIAS
     return MIM_AREA * drawn**2 + MIM_EDGE * 4 * drawn

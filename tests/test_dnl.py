@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from nil_settle import dnl
 from nil_settle.dnl import SEED, worst_case_dnl
 
 N = 12
@@ -85,3 +86,11 @@ def test_normalised_dual_dac_loses_the_root_two():
     assert normalised.normalised
     assert normalised.sigma_lsb == pytest.approx(CONVENTIONAL_SIGMA, rel=0.03)
     assert normalised.sigma_lsb != pytest.approx(DUAL_SIGMA, rel=0.03)
+
+
+# SEGMENT ENDS
+def test_segment_ends_hold_the_worst_of_every_step(monkeypatch):
+    ends = worst_case_dnl(8, 4, "dual", SIGMA_UNIT, samples=2000)
+    monkeypatch.setattr(dnl, "segment_ends", lambda M: list(range((1 << M) - 1)))
+    every = worst_case_dnl(8, 4, "dual", SIGMA_UNIT, samples=2000)
+    assert every.sigma_lsb == pytest.approx(ends.sigma_lsb, rel=1e-12)
