@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 from . import dnl, sizing
@@ -99,10 +100,13 @@ def run_size(arguments):
 # DNL
 def run_dnl(arguments):
     inputs = load(arguments.inputs)
-    report = {"inputs": vars(inputs).copy(), "limit_lsb": float(DNL_LIMIT), "schemes": {}}
-    failed = []
     if arguments.unit is not None and not arguments.unit > 0:
         raise InputError(f"--unit is {arguments.unit}; it must be above 0")
+    if arguments.samples < 2:
+        raise InputError(f"--samples is {arguments.samples}; it must be at least 2")
+
+    report = {"inputs": asdict(inputs), "limit_lsb": float(DNL_LIMIT), "schemes": {}}
+    failed = []
     print(f"{arguments.samples} samples, seed {dnl.SEED}, area law, converter LSBs")
     for scheme in SCHEMES:
         unit = sizing.unit_capacitor(inputs, scheme, at=arguments.unit)
@@ -122,7 +126,7 @@ def run_dnl(arguments):
             "unit": unit["unit"],
             "sigma_unit": unit["sigma_unit"],
             "closed_form_three_sigma_lsb": closed,
-            "monte_carlo": vars(result).copy(),
+            "monte_carlo": asdict(result),
             "passed": passed,
             "normalised_three_sigma_lsb": normalised.three_sigma_lsb,
         }

@@ -82,8 +82,10 @@ def test_dnl_command_at_a_given_unit(tmp_path, factor, status):
     assert report["schemes"]["conventional"]["passed"]
 
 
-def test_dnl_command_rejects_a_unit_of_zero(tmp_path):
-    result = dnl_command(tmp_path, "--unit", "0")
+@pytest.mark.parametrize("option,value", [("--unit", "0"), ("--samples", "1")])
+def test_dnl_command_rejects_a_bad_option(tmp_path, option, value):
+    result = dnl_command(tmp_path, option, value)
     assert result.returncode == 2
-    assert "--unit" in result.stderr
+    assert option in result.stderr
+    assert result.stdout == ""
     assert not (tmp_path / "fdda.json").exists()
