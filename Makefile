@@ -18,7 +18,10 @@ XSCHEM_HOME := $(HOME)/.xschem
 
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/sky130A.magicrc
 
-.PHONY: all netlists layout test clean
+TABLE_SOURCES := nil_settle/tables.py nil_settle/mismatch.py nil_settle/kit.py
+PLOTS := doc/gmid_nfet_g5v0d10v5.png doc/gmid_pfet_g5v0d10v5.png
+
+.PHONY: all netlists layout tables plots pair test clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(BENCHES:%=build/benches/%.sch)
 
@@ -27,6 +30,12 @@ all: netlists layout
 netlists: build/fdda/fdda.spice $(BENCHES:%=build/benches/%.spice)
 
 layout: build/fdda/fdda.gds
+
+tables: build/tables/checks.json
+
+plots: $(PLOTS)
+
+pair: build/pair/report.json
 
 test:
 	python3 -m pytest -q
@@ -74,3 +83,16 @@ build/fdda/fdda.gds: $(sort layout/fdda.tcl $(wildcard layout/*.tcl)) $(SIZES)
 	rm -f $@
 	$(MAGIC) layout/fdda.tcl < /dev/null
 	test -s $@
+
+# TABLES
+# The command runs every sweep and mismatch deck, each in its own folder on
+# one ngspice thread, as many at once as there are cores.
+build/tables/checks.json: $(TABLE_SOURCES) signoff/fdda.limits.toml
+	python3 -m nil_settle tables --output $(@D)
+
+$(PLOTS) &: build/tables/checks.json nil_settle/plots.py
+	python3 -m nil_settle.plots --tables build/tables --output doc
+
+# SINGLE PAIR
+build/pair/report.json: build/tables/checks.json nil_settle/pair.py designs/fdda.toml
+	python3 -m nil_settle pair designs/fdda.toml --tables build/tables --output build

@@ -1,16 +1,18 @@
 import argparse
 import json
+import os
 import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from . import dnl, sizing
+from . import dnl, kit, mismatch, pair, sizing, tables
 from .equations import DNL_LIMIT, SCHEMES
 from .inputs import InputError, load
 from .sizing import format_value as show
 
 INPUT_ERROR = 2
 STOPPED = 1
+FAILED = 1
 
 
 # SIZE
@@ -148,6 +150,58 @@ def run_dnl(arguments):
     return 0
 
 
+# TABLES
+def run_tables(arguments):
+    if arguments.jobs < 1:
+        raise InputError(f"--jobs is {arguments.jobs}; it must be at least 1")
+    root = Path(arguments.output)
+    try:
+        checks = tables.build(root, arguments.jobs, grid_name=arguments.grid, corner_names=arguments.corner)
+        matching = mismatch.build(root, arguments.jobs)
+    except (tables.TableError, mismatch.MismatchError, kit.KitError) as error:
+        print(f"nil-settle: {error}", file=sys.stderr)
+        return FAILED
+
+    print(f"gm/ID tables of the {arguments.grid} grid in {root}")
+    print(f"{'Direct operating point':28}" + "".join(f"{name:>16}" for name in tables.QUANTITIES))
+    for name, differences in checks.items():
+        print(f"{name:28}" + "".join(f"{100 * value:>15.2f}%" for value in differences.values()))
+    print()
+    print(f"Mismatch at tt, {mismatch.SAMPLES} samples a pair, L = {mismatch.LENGTH_UM} um")
+    print(f"{'Device':16} {'A_vgs (mV um)':>14} {'A_i (% um)':>11} {'areas (um2)':>14}  fit over direct at W = {mismatch.CHECK_WIDTH_UM} um")
+    for fit in matching["fits"]:
+        span = f"{fit['area_min_um2']:g}-{fit['area_max_um2']:g}"
+        print(
+            f"{fit['device']:16} {fit['a_vgs_mv_um']:>14.2f} {fit['a_i_pct_um']:>11.2f} {span:>14}"
+            f"  dVGS {fit['check_dvgs_ratio']:.3f}, dI/I {fit['check_di_ratio']:.3f}"
+        )
+    write_json(root / "checks.json", {"point": tables.CHECK_POINT, "differences": checks})
+    return 0
+
+
+# SINGLE PAIR
+def run_pair(arguments):
+    try:
+        report = pair.run(Path(arguments.output), Path(arguments.tables), Path(arguments.inputs))
+    except pair.PairError as error:
+        print(f"nil-settle: {error}", file=sys.stderr)
+        return FAILED
+
+    print(
+        f"One NMOS pair in unity gain at {report['corner']}, {show(report['load_per_side'], 'F')} per side,"
+        f" gm/ID = 2/Veff, {report['scheme']} DAC"
+    )
+    print(f"{'Ct read as':12} {'It':>10} {'W/L (um)':>14} {'omega':>14} {'2 pi f-3dB':>14} {'ratio':>7}  verdict")
+    for reading, found in report["readings"].items():
+        size = f"{found['width_um']:.2f}/{found['length_um']:g}"
+        print(
+            f"{reading.replace('_', ' '):12} {show(found['tail_current'], 'A'):>10} {size:>14}"
+            f" {show(found['omega'], 'rad/s'):>14} {show(found['omega_measured'], 'rad/s'):>14}"
+            f" {found['measured_over_omega']:>7.3f}  {found['verdict']}"
+        )
+    return 0
+
+
 # COMMON
 def write_json(path, report):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -171,6 +225,19 @@ def main(argv=None):
     monte_carlo.add_argument("--unit", type=float, help="unit capacitor in F, instead of the sized one")
     monte_carlo.add_argument("--output", default="build/dnl", help="folder for the JSON report")
     monte_carlo.set_defaults(run=run_dnl)
+
+    table_builder = commands.add_parser("tables", help="gm/ID tables of both devices at every corner")
+    table_builder.add_argument("--output", default="build/tables", help="folder for the tables")
+    table_builder.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    table_builder.add_argument("--grid", choices=sorted(tables.GRIDS), default="full")
+    table_builder.add_argument("--corner", action="append", help="one corner of the specification, repeatable")
+    table_builder.set_defaults(run=run_tables)
+
+    single_pair = commands.add_parser("pair", help="single-pair simulation of the paper's It,GBW")
+    single_pair.add_argument("inputs", help="converter inputs, a TOML file")
+    single_pair.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")
+    single_pair.add_argument("--output", default="build", help="folder that gets pair/")
+    single_pair.set_defaults(run=run_pair)
 
     arguments = parser.parse_args(argv)
     try:
