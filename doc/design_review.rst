@@ -25,8 +25,8 @@ Serious findings
    * - R2
      - Offset far over 6 mV with 80/4 tails and 20/2 loads.
      - serious
-     - Tails of 1,920 um2, loads of 1,728 um2 and pair devices of 500 um2, sized from the plan's offset budget. The mismatch table that would size them properly is not built.
-     - Binding row offset, 40 samples on the extracted block: not judged in run 1. 2 of the 40 samples stopped on an ngspice overflow, and 10 settled on a latched operating point with the common mode near a rail, which this cut's offset bench does not reject. The other 30 spread with a sigma of 5.7 mV, so three sigma is about 17 mV against 6 mV. Held on fdda:spec:offset. Mismatch table: nil-settle:tool:gmid_tables.
+     - Tails of 1,920 um2, loads of 1,728 um2 and pair devices of 500 um2, sized from the plan's offset budget. The mismatch table that will size them is now built (note "Device tables"). Sizing them from it is step 5 of "Order of work" in the plan.
+     - Binding row offset, 40 samples on the extracted block: not judged in run 1. 2 of the 40 samples stopped on an ngspice overflow, and 10 settled on a latched operating point with the common mode near a rail, which this cut's offset bench does not reject. The other 30 spread with a sigma of 5.7 mV, so three sigma is about 17 mV against 6 mV. Held on fdda:spec:offset.
    * - R3
      - CMFB loop ten times faster than the differential loop.
      - serious
@@ -35,8 +35,8 @@ Serious findings
    * - R4
      - The prediction checks could not catch a factor of 2.
      - serious
-     - Not built yet. The single-pair simulation and the level-two comparisons come with the tool.
-     - nil-settle:tool:predictions and nil-settle:tool:gmid_tables.
+     - The single-pair simulation holds the paper's It,GBW against its own case. The level-two comparisons with the block's figures come with level two.
+     - ``make pair`` in the CI run of 10f8ef5: the tool's reading (Ct for both sides) measures 0.992 times omega and passes, and the per-side reading measures 0.486 and fails (note "Device tables"). ``tests/test_pair.py`` holds the 30 percent check just inside and just outside in both directions. The level-two comparisons stay on nil-settle:tool:predictions.
    * - R5
      - Unit capacitor sized in capacitive-DAC LSBs.
      - serious

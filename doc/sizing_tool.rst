@@ -44,7 +44,7 @@ Equations
 
 The paper prints It,SR as SR/Ct (Eq. (4) of Section II-D). That has the units of A/F2, not of a current. ``tests/test_equations.py`` carries the units through sympy and shows both this and that SR Ct is a current. The plan gives the printed form's units as A/(s F2), which has one second too many.
 
-The paper's Ct in Eq. (3) is ambiguous. We read it as the load of both sides, 2 Ct, because with Ct per side Veff Ct omega/2 gives half the current a pair needs for omega. The report states this reading. It stays an open hazard until the single-pair simulation of design review R4 settles it, and signoff/pending holds it under nil-settle:tool:equations.
+The paper's Ct in Eq. (3) could be read per side or for both sides. We read it as the load of both sides, 2 Ct, because with Ct per side Veff Ct omega/2 gives half the current a pair needs for omega. The report states this reading. The single-pair simulation in the note "Device tables" settles it: a pair at the tool's It,GBW measures 0.992 times omega, and one at the per-side current measures 0.486 times omega.
 
 The unit capacitor
 ------------------

@@ -8,7 +8,7 @@ Every figure that the tool predicts is held against ngspice on the extracted lay
 
 ## Running it
 
-On a fresh machine, from the repository's root, one command installs what the project needs, builds every netlist and the layout from source, and runs the sign-off:
+On a fresh machine, from the repository's root, one command installs what the project needs, builds every netlist, the layout and the device tables from source, runs the single-pair simulation and then the sign-off:
 
 ```
 bash .ci/run
@@ -33,6 +33,16 @@ nil-settle dnl designs/fdda.toml
 
 `size` prints the driver's bandwidth, slew rate and tail current for both DAC schemes and the DAC's unit capacitor, and writes the report as JSON to `build/size`. It stops with exit status 2 on a missing or out-of-range input, and with exit status 1 when the DAC sized for the DNL limit is larger than the load. `dnl` runs the behavioural DNL Monte Carlo of both schemes and writes `build/dnl`. The note "The equation engine" in doc/ describes both.
 
+## Device tables
+
+```
+make tables
+make pair
+make plots
+```
+
+`make tables` runs `nil-settle tables`, which builds gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification and a mismatch table of both at tt, all from ngspice runs of the kit's models, into `build/tables`. Each table is checked against a direct ngspice run, and the command fails when a check misses. `make pair` runs the single-pair simulation that settles how the paper's It,GBW reads the load. `make plots` draws the gm/ID curves into doc/. The note "Device tables" in doc/ gives the grids, the lookups, the checks and their figures.
+
 ## Tools
 
 The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KLayout, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/fdda.toml` judges the built block with DRC, LVS, extraction and the benches at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or built yet are listed in `signoff/pending`, which the CI run prints at its end.
@@ -45,6 +55,10 @@ The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KL
 | `build/fdda/fdda.spice` | `build/fdda/fdda.sch` | xschem |
 | `build/benches/NAME.spice` | `xschem/tb_NAME.sch` and the sizes | netlist writer with `--subset`, then xschem |
 | `build/fdda/fdda.gds` | `layout/fdda.tcl` and the sizes | Magic |
+| `build/tables/DEVICE/CORNER/l_L/table.csv` | `nil_settle/tables.py` and the kit's models | ngspice, `nil-settle tables` |
+| `build/tables/mismatch.csv`, `mismatch_fit.csv` | `nil_settle/mismatch.py` and the kit's models | ngspice, `nil-settle tables` |
+| `build/pair/report.json` | `designs/fdda.toml` and the tt tables | ngspice, `nil-settle pair` |
+| `doc/gmid_*.png` (committed) | `build/tables` | `make plots` |
 
 The netlist writer sets W, L, nf and the multiplier of each kit device in a schematic from the sizes file:
 
