@@ -228,7 +228,7 @@ def main(argv=None):
 
     table_builder = commands.add_parser("tables", help="gm/ID tables of both devices at every corner")
     table_builder.add_argument("--output", default="build/tables", help="folder for the tables")
-    table_builder.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once")
+    table_builder.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once, one a core by default")
     table_builder.add_argument("--grid", choices=sorted(tables.GRIDS), default="full")
     table_builder.add_argument("--corner", action="append", help="one corner of the specification, repeatable")
     table_builder.set_defaults(run=run_tables)
