@@ -28,7 +28,7 @@ VSB (V)                0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6, 2.0
 W (um)                 10, one finger
 =====================  ==============================================================
 
-That makes 60 runs of 47,000 points each. With 8 jobs on 8 cores the whole command, mismatch runs included, took 62 s.
+That makes 60 runs of 47,000 points each. In the CI run of 10f8ef5, with 8 jobs on 8 cores, the whole command took 57 s from its first deck to its last file, mismatch runs included.
 
 Files
 ~~~~~
