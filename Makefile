@@ -21,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/sky130A.magicrc
 TABLE_SOURCES := nil_settle/tables.py nil_settle/mismatch.py nil_settle/kit.py
 PLOTS := doc/gmid_nfet_g5v0d10v5.png doc/gmid_pfet_g5v0d10v5.png
 
-.PHONY: all netlists layout tables plots pair test clean
+.PHONY: all netlists layout tables plots pair study test clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(BENCHES:%=build/benches/%.sch)
 
@@ -36,6 +36,8 @@ tables: build/tables/checks.json
 plots: $(PLOTS)
 
 pair: build/pair/report.json
+
+study: build/study/study.json
 
 test:
 	python3 -m pytest -q
@@ -96,3 +98,10 @@ $(PLOTS) &: build/tables/checks.json nil_settle/plots.py
 # SINGLE PAIR
 build/pair/report.json: build/tables/checks.json nil_settle/pair.py designs/fdda.toml
 	python3 -m nil_settle pair designs/fdda.toml --tables build/tables --output build
+
+# SECOND-CUT STUDY
+# Every candidate of study/second_cut runs the project's benches on its
+# schematic netlist at its own VCM. Outside CI: it takes about five minutes.
+STUDY_SOURCES := $(wildcard study/second_cut/*) nil_settle/study.py
+build/study/study.json: $(STUDY_SOURCES) $(BENCHES:%=build/benches/%.spice) signoff/fdda.limits.toml
+	python3 -m nil_settle.study --output $(@D)

@@ -7,46 +7,74 @@ package require json
 set netlist {
     XM_IN1    nfet_g5v0d10v5     n1p    INP    si1    VSS
     XM_IN2    nfet_g5v0d10v5     n1n    INN    si2    VSS
-    XR_DI     res_xhigh_po_1p41  si1    si2    VSS
-    XM_TAIL1  nfet_g5v0d10v5     si1    IBIAS  VSS    VSS
-    XM_TAIL2  nfet_g5v0d10v5     si2    IBIAS  VSS    VSS
     XM_FB1    nfet_g5v0d10v5     n1n    FBP    sf1    VSS
     XM_FB2    nfet_g5v0d10v5     n1p    FBN    sf2    VSS
+    XM_TAIL1  nfet_g5v0d10v5     si1    IBIAS  VSS    VSS
+    XM_TAIL2  nfet_g5v0d10v5     si2    IBIAS  VSS    VSS
+    XM_CS3    nfet_g5v0d10v5     sf1    vcn    cf1    VSS
+    XM_TAIL3  nfet_g5v0d10v5     cf1    IBIAS  VSS    VSS
+    XM_CS4    nfet_g5v0d10v5     sf2    vcn    cf2    VSS
+    XM_TAIL4  nfet_g5v0d10v5     cf2    IBIAS  VSS    VSS
+    XR_DI     res_xhigh_po_1p41  si1    si2    VSS
     XR_DF     res_xhigh_po_1p41  sf1    sf2    VSS
-    XM_TAIL3  nfet_g5v0d10v5     sf1    IBIAS  VSS    VSS
-    XM_TAIL4  nfet_g5v0d10v5     sf2    IBIAS  VSS    VSS
     XM_LD1    pfet_g5v0d10v5     n1p    vbp    VDD    VDD
     XM_LD2    pfet_g5v0d10v5     n1n    vbp    VDD    VDD
-    XM_TR1    pfet_g5v0d10v5     n1p    cmc    st1    VDD
-    XM_TR2    pfet_g5v0d10v5     n1n    cmc    st2    VDD
-    XR_TR1    res_high_po_0p69   VDD    st1    VDD
-    XR_TR2    res_high_po_0p69   VDD    st2    VDD
+    XR_H1     res_xhigh_po_0p69  n1p    m      VSS
+    XR_H2     res_xhigh_po_0p69  n1n    m      VSS
+    XC_H1     cap_mim_m3_1       n1p    m
+    XC_H2     cap_mim_m3_1       n1n    m
+    XM_HB     nfet_g5v0d10v5     m      IBIAS  VSS    VSS
+    XM_TR1    pfet_g5v0d10v5     n1p    m      VDD    VDD
+    XM_TR2    pfet_g5v0d10v5     n1n    m      VDD    VDD
+    XM_RF     pfet_g5v0d10v5     vrd    vrd    VDD    VDD
+    XR_RR     res_xhigh_po_0p69  vrd    vref   VSS
+    XM_RB     nfet_g5v0d10v5     vref   IBIAS  VSS    VSS
+    XM_VA     pfet_g5v0d10v5     vda    m      sva    VDD
+    XM_VB     pfet_g5v0d10v5     vsv    vref   sva    VDD
+    XM_VT     pfet_g5v0d10v5     sva    vrd    VDD    VDD
+    XM_VC     nfet_g5v0d10v5     vda    vda    VSS    VSS
+    XM_VD     nfet_g5v0d10v5     vsv    vda    VSS    VSS
+    XC_V      cap_mim_m3_1       vsv    VSS
+    XM_TT1    pfet_g5v0d10v5     n1p    vsv    VDD    VDD
+    XM_TT2    pfet_g5v0d10v5     n1n    vsv    VDD    VDD
     XM_OUT1   pfet_g5v0d10v5     OUTP   n1p    VDD    VDD
     XM_OUT2   pfet_g5v0d10v5     OUTN   n1n    VDD    VDD
-    XM_SK1    nfet_g5v0d10v5     OUTP   IBIAS  VSS    VSS
-    XM_SK2    nfet_g5v0d10v5     OUTN   IBIAS  VSS    VSS
+    XM_SK1    nfet_g5v0d10v5     OUTP   vsk    VSS    VSS
+    XM_SK2    nfet_g5v0d10v5     OUTN   vsk    VSS    VSS
+    XM_RP1    pfet_g5v0d10v5     vsk    n1p    VDD    VDD
+    XM_RP2    pfet_g5v0d10v5     vsk    n1n    VDD    VDD
+    XM_SKD    nfet_g5v0d10v5     vsk    vsk    VSS    VSS
     XR_Z1     res_high_po_1p41   n1p    z1     VSS
     XR_Z2     res_high_po_1p41   n1n    z2     VSS
     XC_C1     cap_mim_m3_1       z1     OUTP
     XC_C2     cap_mim_m3_1       z2     OUTN
     XR_S1     res_xhigh_po_0p69  OUTP   CMS    VSS
-    XR_S2     res_xhigh_po_0p69  OUTN   CMS    VSS
     XC_S1     cap_mim_m3_1       CMS    OUTP
+    XR_S2     res_xhigh_po_0p69  OUTN   CMS    VSS
     XC_S2     cap_mim_m3_1       CMS    OUTN
-    XM_CA     nfet_g5v0d10v5     cmc    CMX    sca    VSS
-    XM_CB     nfet_g5v0d10v5     cmd    VCM    scb    VSS
+    XM_CA     nfet_g5v0d10v5     cma    CMX    sca    VSS
+    XM_CB     nfet_g5v0d10v5     VDD    VCM    scb    VSS
     XM_CT1    nfet_g5v0d10v5     sca    IBIAS  VSS    VSS
     XM_CT2    nfet_g5v0d10v5     scb    IBIAS  VSS    VSS
     XR_CA     res_high_po_0p69   sca    scb    VSS
-    XM_CD     pfet_g5v0d10v5     cmc    cmd    VDD    VDD
-    XM_CE     pfet_g5v0d10v5     cmd    cmd    VDD    VDD
-    XR_CM     res_high_po_0p69   cmc    cmz    VSS
-    XC_CM     cap_mim_m3_1       VDD    cmz
-    XM_BN     nfet_g5v0d10v5     IBIAS  IBIAS  VSS    VSS
+    XM_CE     pfet_g5v0d10v5     cma    cma    VDD    VDD
+    XM_CD     pfet_g5v0d10v5     vsk    cma    VDD    VDD
+    XM_CK     nfet_g5v0d10v5     vsk    IBIAS  VSS    VSS
+    XM_IA     nfet_g5v0d10v5     cia    VCM    sia    VSS
+    XM_IB     nfet_g5v0d10v5     vint   CMX    sia    VSS
+    XM_IT     nfet_g5v0d10v5     sia    IBIAS  VSS    VSS
+    XM_IC     pfet_g5v0d10v5     cia    cia    VDD    VDD
+    XM_ID     pfet_g5v0d10v5     vint   cia    VDD    VDD
+    XC_I      cap_mim_m3_1       VDD    vint
+    XM_CL     pfet_g5v0d10v5     cil    vbp    VDD    VDD
+    XM_CI     pfet_g5v0d10v5     vsk    vint   cil    VDD
     XM_BM     nfet_g5v0d10v5     vbp    IBIAS  VSS    VSS
     XM_BP     pfet_g5v0d10v5     vbp    vbp    VDD    VDD
-    XM_SP     pfet_g5v0d10v5     su     cmd    VDD    VDD
-    XM_SD     nfet_g5v0d10v5     su     IBIAS  VSS    VSS
+    XM_BN     nfet_g5v0d10v5     IBIAS  IBIAS  VSS    VSS
+    XM_CP     pfet_g5v0d10v5     vcn    vbp    VDD    VDD
+    XM_CN     nfet_g5v0d10v5     vcn    vcn    VSS    VSS
+    XM_SP     pfet_g5v0d10v5     su     vbp    VDD    VDD
+    XM_SN     nfet_g5v0d10v5     su     vsk    VSS    VSS
     XM_SW1    nfet_g5v0d10v5     n1p    su     sf2    VSS
     XM_SW2    nfet_g5v0d10v5     n1n    su     sf1    VSS
 }
@@ -54,20 +82,40 @@ set netlist {
 # FLOORPLAN
 # Rows from the bottom up, devices from left to right. "|" is the block's
 # axis. The devices right of it are mirrored, so that pairs listed at equal
-# places from the axis are mirror images. Rows that hold PMOS, or resistors
-# on a body other than the substrate, share one n-well. Each run of rows of
-# the same kind gets its own guard ring.
+# places from the axis are mirror images. Devices between two marks are
+# centred on the axis and not mirrored. Rows that hold PMOS, or resistors
+# on a body other than the substrate, share one n-well; a MIM capacitor has
+# no body and sits in either kind of row. Each run of rows of the same kind
+# gets its own guard ring.
 set floorplan {
-    {XM_CA XM_SW1 XM_TAIL3 | XM_TAIL4 XM_SW2 XM_CB}
-    {XM_SK1 XM_TAIL1 | XM_TAIL2 XM_SK2}
-    {XM_IN1 XM_FB1 | XM_FB2 XM_IN2}
-    {XC_CM XC_C1 XR_Z1 XR_S1 XC_S1 XM_CT1 XM_BN XR_CA XR_DI |
-     XR_DF XR_CM XM_BM XM_CT2 XC_S2 XR_S2 XR_Z2 XC_C2 XM_SD}
-    {XM_SP XM_OUT1 XM_TR1 XR_TR1 XM_CD XM_LD1 |
-     XM_LD2 XM_CE XR_TR2 XM_TR2 XM_OUT2 XM_BP}
+    {XM_IA XM_TAIL3 XM_CS3 | XR_DF XM_CN | XM_CS4 XM_TAIL4 XM_IB}
+    {XM_RB XM_IT XM_TAIL1 | XR_DI | XM_TAIL2 XC_I}
+    {XR_Z1 XM_SW1 XM_CA XM_IN1 XM_FB1 | XM_FB2 XM_IN2 XM_CB XM_SW2 XR_Z2}
+    {XR_RR XM_VC XR_S1 XC_C1 XM_BM XM_CT1 XR_H1 XC_H1 XM_SK1 | XM_SKD XM_CK XM_HB XM_SN |
+     XM_SK2 XC_H2 XR_H2 XM_CT2 XM_BN XC_C2 XR_S2 XM_VD XR_CA}
+    {XC_V XM_RF XM_IC XM_VA XM_TT1 XC_S1 XM_OUT1 XM_TR1 XM_RP1 XM_CE | XM_CI |
+     XM_CD XM_RP2 XM_TR2 XM_OUT2 XC_S2 XM_TT2 XM_VB XM_ID XM_VT XM_SP}
+    {XM_CP XM_LD1 | XM_BP | XM_LD2 XM_CL}
+}
+
+# Matched pairs, which the floorplan must place as mirror images
+set matched_pairs {
+    {XM_IN1 XM_IN2} {XM_FB1 XM_FB2} {XM_TAIL1 XM_TAIL2} {XM_TAIL3 XM_TAIL4}
+    {XM_CS3 XM_CS4} {XM_LD1 XM_LD2} {XM_OUT1 XM_OUT2} {XM_SK1 XM_SK2}
+    {XM_RP1 XM_RP2} {XM_TR1 XM_TR2} {XM_TT1 XM_TT2} {XR_H1 XR_H2} {XC_H1 XC_H2}
+    {XR_Z1 XR_Z2} {XC_C1 XC_C2} {XR_S1 XR_S2} {XC_S1 XC_S2} {XM_CA XM_CB}
+    {XM_CT1 XM_CT2} {XM_CE XM_CD} {XM_IA XM_IB} {XM_IC XM_ID} {XM_VA XM_VB}
+    {XM_VC XM_VD} {XM_SW1 XM_SW2}
+}
+
+# Mirrored nets climb between channels at mirrored places.
+set net_pairs {
+    {n1p n1n} {si1 si2} {sf1 sf2} {cf1 cf2} {OUTP OUTN} {z1 z2}
+    {INP INN} {FBP FBN} {sca scb} {cia vint}
 }
 
 set ports {VDD VSS INP INN FBP FBN OUTP OUTN VCM CMS CMX IBIAS}
+set labelled_nets {n1p n1n si1 si2 sf1 sf2 cf1 cf2 m vsk vint vsv vbp vcn}
 set supplies {VDD VSS}
 set substrate VSS
 
@@ -76,11 +124,12 @@ set out_dir build/fdda
 
 # DIMENSIONS (um)
 set device_gap 2.0
-set channel_clearance 2.5
-set track_width 0.4
+set channel_clearance 1.5
+set track_width 0.34
 set supply_width 1.0
-set metal_space 0.4
+set metal_space 0.3
 set strap_width 0.3
+set swap_offset 0.8
 
 # A guard ring keeps 1.5 um from the devices, so that the thick-oxide areas
 # that Magic derives for ring and devices stay over 0.7 um apart. Nearer,
@@ -331,11 +380,130 @@ proc draw_ring {width height in_well net} {
     return $pins
 }
 
+# FREE PLACES
+# Intervals are {low high} lists of x in um.
+proc free_intervals {blocked low high} {
+    set free {}
+    set start $low
+    foreach interval [lsort -real -index 0 $blocked] {
+        lassign $interval a b
+        if {$a > $start} {
+            lappend free [list $start [expr {min($a, $high)}]]
+        }
+        set start [expr {max($start, $b)}]
+        if {$start >= $high} {
+            break
+        }
+    }
+    if {$start < $high} {
+        lappend free [list $start $high]
+    }
+    return $free
+}
+
+proc intersect_intervals {first second} {
+    set result {}
+    foreach p $first {
+        foreach q $second {
+            set a [expr {max([lindex $p 0], [lindex $q 0])}]
+            set b [expr {min([lindex $p 1], [lindex $q 1])}]
+            if {$a < $b} {
+                lappend result [list $a $b]
+            }
+        }
+    }
+    return $result
+}
+
+proc mirror_intervals {intervals} {
+    return [lmap interval $intervals {list [expr {-[lindex $interval 1]}] [expr {-[lindex $interval 0]}]}]
+}
+
+proc nearest_place {free target} {
+    set best {}
+    foreach interval $free {
+        lassign $interval a b
+        set x [expr {min(max($target, $a), $b)}]
+        if {$best eq {} || abs($x - $target) < abs($best - $target)} {
+            set best $x
+        }
+    }
+    return $best
+}
+
+# Where a riser of net may climb through row index, from its track in the
+# channel below the row to its track in the channel above. It keeps clear of
+# the straps from both rows, of resistors and capacitors in the row, and of
+# the risers through this row and the rows either side, whose ends share the
+# two channels. Metal of its own net is kept clear of too, since a near miss
+# is a notch, but the riser may run straight over it.
+proc riser_places {rows risers index net low high} {
+    global track_width metal_space strap_width
+    set half [expr {$track_width / 2.0}]
+    set others {}
+    foreach row_index [list [expr {$index - 1}] $index] {
+        set row [lindex $rows $row_index]
+        foreach pin [concat [dict get $row pins] [dict get $row ring_pins]] {
+            lappend others [concat [lrange $pin 0 1] [expr {$strap_width / 2.0}]]
+        }
+    }
+    foreach row_index [list [expr {$index - 1}] $index [expr {$index + 1}]] {
+        if {[dict exists $risers $row_index]} {
+            foreach riser [dict get $risers $row_index] {
+                lappend others [concat $riser $half]
+            }
+        }
+    }
+
+    set blocked {}
+    foreach other $others {
+        lassign $other other_net x width
+        set margin [expr {$width + $half + $metal_space}]
+        if {$other_net eq $net} {
+            lappend blocked [list [expr {$x - $margin}] [expr {$x - 0.001}]] \
+                [list [expr {$x + 0.001}] [expr {$x + $margin}]]
+        } else {
+            lappend blocked [list [expr {$x - $margin}] [expr {$x + $margin}]]
+        }
+    }
+    foreach solid [dict get [lindex $rows $index] solids] {
+        lassign $solid left right
+        lappend blocked [list [expr {$left - $half - $metal_space}] [expr {$right + $half + $metal_space}]]
+    }
+    return [free_intervals $blocked [expr {$low + $half}] [expr {$high - $half}]]
+}
+
+# A net's track in a channel as {y width}. A net of a swapped pair takes
+# the track of its side of the axis.
+proc track_at {channels swapped channel net x} {
+    set track [dict get [lindex $channels $channel] $net]
+    if {[dict exists $swapped [list $channel $net]]} {
+        lassign [dict get $swapped [list $channel $net]] left_y right_y
+        lset track 0 [expr {$x < 0 ? $left_y : $right_y}]
+    }
+    return $track
+}
+
+# The body a row stands on: the well net, or empty for the substrate.
+# Capacitors, whose well is "any", follow the other devices of the row.
+proc row_well {row well_of} {
+    set wells [lsort -unique [lmap instance $row {
+        if {$instance eq "|" || [dict get $well_of $instance] eq "any"} {
+            continue
+        }
+        dict get $well_of $instance
+    }]]
+    if {[llength $wells] > 1} {
+        error "row \{$row\} mixes bodies: [join $wells {, }] (empty is the substrate)"
+    }
+    return [lindex $wells 0]
+}
+
 # BUILD
 proc build_block {} {
-    global netlist floorplan ports supplies substrate sizes_file out_dir terminal_count
-    global device_gap channel_clearance ring_offset track_width supply_width
-    global metal_space strap_width
+    global netlist floorplan matched_pairs net_pairs ports labelled_nets supplies substrate sizes_file out_dir
+    global terminal_count device_gap channel_clearance ring_offset track_width supply_width
+    global metal_space strap_width swap_offset
 
     # Clear the last output first, so that a failed run leaves no layout.
     file mkdir $out_dir
@@ -361,6 +529,9 @@ proc build_block {} {
         if {[llength $fields] - 2 != [dict get $terminal_count $family]} {
             error "$instance needs [dict get $terminal_count $family] nets in the netlist table"
         }
+        if {$instance in $instances} {
+            error "$instance appears twice in the netlist table"
+        }
         lappend instances $instance
         dict set kind_of $instance $kind
         dict set nets_of $instance [lrange $fields 2 end]
@@ -377,6 +548,13 @@ proc build_block {} {
         }
         if {[size_of $sizes $instance mult] != 1} {
             error "$instance has mult [size_of $sizes $instance mult], and only 1 is drawn"
+        }
+    }
+
+    set all_nets [lsort -unique [concat {*}[dict values $nets_of]]]
+    foreach net [concat $ports $labelled_nets [concat {*}$net_pairs]] {
+        if {$net ni $all_nets} {
+            error "$net is named in the script but has no pin in the netlist table"
         }
     }
 
@@ -428,7 +606,7 @@ proc build_block {} {
                 set size [list [size_of $sizes $instance W] [size_of $sizes $instance L]]
                 set pins [draw_cap $kind $size $nets]
                 set body $substrate
-                set well {}
+                set well any
             }
         }
         if {$well eq {} && $body ne $substrate} {
@@ -447,8 +625,8 @@ proc build_block {} {
         set well [dict get $well_of $instance]
         set target -1
         for {set index 0} {$index < [llength $floorplan]} {incr index} {
-            set row [lsearch -all -inline -not -exact [lindex $floorplan $index] |]
-            if {$row ne {} && [dict get $well_of [lindex $row 0]] eq $well} {
+            set row [lindex $floorplan $index]
+            if {$well eq "any" || [row_well $row $well_of] eq $well} {
                 set target $index
             }
         }
@@ -464,49 +642,64 @@ proc build_block {} {
     # above are short. Pins keep their height below the row's top edge.
     set rows {}
     foreach row $floorplan {
-        set axis [lsearch -exact $row |]
-        if {$axis < 0} {
-            set width [expr {-$device_gap}]
-            foreach instance $row {
-                lassign [dict get $bbox_of $instance] left bottom right top
-                set width [expr {$width + $right - $left + $device_gap}]
+        set marks [lsearch -all -exact $row |]
+        switch [llength $marks] {
+            0 {
+                lassign [list {} $row {}] left_group centre_group right_group
             }
-            set left_group {}
-            set right_group $row
-            set x [expr {-$width / 2.0}]
-            set mirror 0
-        } else {
-            set left_group [lrange $row 0 [expr {$axis - 1}]]
-            set right_group [lrange $row [expr {$axis + 1}] end]
-            set x [expr {$device_gap / 2.0}]
-            set mirror 1
+            1 {
+                set left_group [lrange $row 0 [expr {[lindex $marks 0] - 1}]]
+                set centre_group {}
+                set right_group [lrange $row [expr {[lindex $marks 0] + 1}] end]
+            }
+            2 {
+                lassign $marks first second
+                set left_group [lrange $row 0 [expr {$first - 1}]]
+                set centre_group [lrange $row [expr {$first + 1}] [expr {$second - 1}]]
+                set right_group [lrange $row [expr {$second + 1}] end]
+            }
+            default {
+                error "row \{$row\} has more than two axis marks"
+            }
         }
 
         # placement is {origin_x mirrored left bottom right top}, with the
         # bounding box already mirrored
         set placement [dict create]
-        foreach instance $right_group {
+        set width [expr {-$device_gap}]
+        foreach instance $centre_group {
             lassign [dict get $bbox_of $instance] left bottom right top
-            if {$mirror} {
-                lassign [list [expr {-$right}] [expr {-$left}]] left right
-            }
-            dict set placement $instance [list [snap_um [expr {$x - $left}]] $mirror $left $bottom $right $top]
+            set width [expr {$width + $right - $left + $device_gap}]
+        }
+        set x [expr {-$width / 2.0}]
+        foreach instance $centre_group {
+            lassign [dict get $bbox_of $instance] left bottom right top
+            dict set placement $instance [list [snap_um [expr {$x - $left}]] 0 $left $bottom $right $top]
             set x [expr {$x + $right - $left + $device_gap}]
         }
-        set x [expr {-$device_gap / 2.0}]
+
+        set edge [expr {$centre_group eq {} ? $device_gap / 2.0 : $width / 2.0 + $device_gap}]
+        set x $edge
+        foreach instance $right_group {
+            lassign [dict get $bbox_of $instance] left bottom right top
+            lassign [list [expr {-$right}] [expr {-$left}]] left right
+            dict set placement $instance [list [snap_um [expr {$x - $left}]] 1 $left $bottom $right $top]
+            set x [expr {$x + $right - $left + $device_gap}]
+        }
+        set x [expr {-$edge}]
         foreach instance [lreverse $left_group] {
             lassign [dict get $bbox_of $instance] left bottom right top
             dict set placement $instance [list [snap_um [expr {$x - $right}]] 0 $left $bottom $right $top]
             set x [expr {$x - ($right - $left) - $device_gap}]
         }
 
+        # solids are the x spans of resistors and capacitors, which no
+        # riser crosses
         set height 0.0
         set nets {}
         set pins {}
-        set wells [lsort -unique [lmap instance [dict keys $placement] {dict get $well_of $instance}]]
-        if {[llength $wells] > 1} {
-            error "row \{$row\} mixes bodies: [join $wells {, }] (empty is the substrate)"
-        }
+        set solids {}
+        set span {}
         dict for {instance place} $placement {
             lassign $place origin_x mirrored left bottom right top
             set height [expr {max($height, $top - $bottom)}]
@@ -518,28 +711,301 @@ proc build_block {} {
                     lappend nets $net
                 }
             }
+            if {[lindex [split [dict get $kind_of $instance] _] 0] in {res cap}} {
+                lappend solids [list [expr {$origin_x + $left}] [expr {$origin_x + $right}]]
+            }
+            set span [grow_box $span [list [expr {$origin_x + $left}] 0 [expr {$origin_x + $right}] 0]]
         }
         lappend rows [dict create placement $placement height $height \
-            well [lindex $wells 0] nets $nets pins $pins]
+            well [row_well $row $well_of] nets $nets pins $pins solids $solids \
+            span [list [lindex $span 0] [lindex $span 2]] ring_pins {}]
+    }
+
+    # MATCHED PAIRS
+    set place_of [dict create]
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        dict for {instance place} [dict get [lindex $rows $index] placement] {
+            dict set place_of $instance [concat $index [lrange $place 0 1]]
+        }
+    }
+    foreach pair $matched_pairs {
+        lassign $pair a b
+        if {![dict exists $place_of $a] || ![dict exists $place_of $b]} {
+            error "matched pair $a and $b is not in the floorplan"
+        }
+        lassign [dict get $place_of $a] a_row a_x a_mirrored
+        lassign [dict get $place_of $b] b_row b_x b_mirrored
+        if {$a_row != $b_row || abs($a_x + $b_x) > 0.001 || $a_mirrored == $b_mirrored
+                || [dict get $bbox_of $a] ne [dict get $bbox_of $b]} {
+            error "matched pair $a and $b is not placed as mirror images about the axis"
+        }
     }
 
     # GUARD RING GROUPS
     # A group is a run of rows on the same body. Its ring ties to the channel
-    # above the group's last row.
+    # above the group's last row, from two pins on its top side.
     set groups {}
     set first 0
     for {set index 1} {$index <= [llength $rows]} {incr index} {
         set well [dict get [lindex $rows $first] well]
         if {$index == [llength $rows] || [dict get [lindex $rows $index] well] ne $well} {
+            set last [expr {$index - 1}]
             set net [expr {$well eq {} ? $substrate : $well}]
-            lappend groups [list $first [expr {$index - 1}] $well $net]
-            set last_row [lindex $rows [expr {$index - 1}]]
+            set x1 {}
+            set x2 {}
+            foreach row [lrange $rows $first $last] {
+                lassign [dict get $row span] left right
+                set x1 [expr {$x1 eq {} ? $left : min($x1, $left)}]
+                set x2 [expr {$x2 eq {} ? $right : max($x2, $right)}]
+            }
+            set width [snap_um [expr {$x2 - $x1 + 2 * $ring_offset}]]
+            set centre_x [snap_um [expr {($x1 + $x2) / 2.0}]]
+            lappend groups [list $first $last $well $net $width $centre_x]
+
+            set last_row [lindex $rows $last]
             if {$net ni [dict get $last_row nets]} {
                 dict lappend last_row nets $net
-                lset rows [expr {$index - 1}] $last_row
             }
+            foreach side {-1 1} {
+                dict lappend last_row ring_pins \
+                    [list $net [expr {$centre_x + $side * ($width / 2.0 - 0.6)}]]
+            }
+            lset rows $last $last_row
             set first $index
         }
+    }
+
+    # RISERS
+    # A net in several channels climbs between them on metal2 through the
+    # rows in between, near its pins. A mirrored pair of nets climbs at
+    # mirrored places. The supplies, and a net that finds no place in some
+    # row, run on spines at the block's sides instead.
+    set channels_of [dict create]
+    set pin_x_of [dict create]
+    set low_x {}
+    set high_x {}
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        set row [lindex $rows $index]
+        foreach net [dict get $row nets] {
+            dict lappend channels_of $net $index
+        }
+        foreach pin [dict get $row pins] {
+            lassign $pin net x
+            dict lappend pin_x_of [list $index $net] $x
+        }
+        lassign [dict get $row span] left right
+        set low_x [expr {$low_x eq {} ? $left : min($low_x, $left)}]
+        set high_x [expr {$high_x eq {} ? $right : max($high_x, $right)}]
+    }
+
+    set partner_of [dict create]
+    foreach pair $net_pairs {
+        lassign $pair a b
+        dict set partner_of $a $b
+        dict set partner_of $b $a
+    }
+    set order [concat [lmap pair $net_pairs {lindex $pair 0}] [lsort [dict keys $channels_of]]]
+
+    set risers [dict create]
+    set spine_nets {}
+    set done {}
+    set centre_keep [expr {$track_width / 2.0 + $metal_space / 2.0}]
+    set outside_centre [list [list -1e9 [expr {-$centre_keep}]] [list $centre_keep 1e9]]
+    foreach net $order {
+        if {$net in $done || $net in $supplies} {
+            continue
+        }
+        set channels [lsort -integer -unique [dict get $channels_of $net]]
+        set partner [expr {[dict exists $partner_of $net] ? [dict get $partner_of $net] : {}}]
+        if {$partner ne {} && ($partner in $done || ![dict exists $channels_of $partner]
+                || [lsort -integer -unique [dict get $channels_of $partner]] ne $channels)} {
+            set partner {}
+        }
+        lappend done $net {*}$partner
+        if {[llength $channels] < 2} {
+            continue
+        }
+        set low [lindex $channels 0]
+        set high [lindex $channels end]
+
+        set all_x {}
+        foreach index $channels {
+            lappend all_x {*}[dict get $pin_x_of [list $index $net]]
+        }
+        set placed_risers {}
+        for {set index [expr {$low + 1}]} {$index <= $high} {incr index} {
+            set near {}
+            foreach row_index [list [expr {$index - 1}] $index] {
+                if {[dict exists $pin_x_of [list $row_index $net]]} {
+                    lappend near {*}[dict get $pin_x_of [list $row_index $net]]
+                }
+            }
+            if {$near eq {}} {
+                set near $all_x
+            }
+            set target [expr {[tcl::mathop::+ {*}$near] / double([llength $near])}]
+            set free [riser_places $rows $risers $index $net $low_x $high_x]
+            if {$partner ne {}} {
+                set free_partner [riser_places $rows $risers $index $partner $low_x $high_x]
+                set free [intersect_intervals $free [mirror_intervals $free_partner]]
+                set free [intersect_intervals $free $outside_centre]
+            }
+            set x [nearest_place $free $target]
+            if {$x eq {}} {
+                break
+            }
+            set x [snap_um $x]
+            dict lappend risers $index [list $net $x]
+            lappend placed_risers [list $index $net]
+            if {$partner ne {}} {
+                dict lappend risers $index [list $partner [expr {-$x}]]
+                lappend placed_risers [list $index $partner]
+            }
+        }
+
+        if {[llength $placed_risers] < ($high - $low) * ($partner eq {} ? 1 : 2)} {
+            foreach placed $placed_risers {
+                lassign $placed index riser_net
+                dict set risers $index [lsearch -all -inline -not -index 0 -exact \
+                    [dict get $risers $index] $riser_net]
+            }
+            lappend spine_nets $net {*}$partner
+            puts "fdda layout: [join [concat $net $partner] { and }] found no riser place, on spines"
+            continue
+        }
+    }
+
+    # TRACKS
+    # Each net in a channel runs on metal3 from its leftmost to its rightmost
+    # vertical, or out to its spine. Nets whose runs stay apart share a track
+    # (left edge first). The supplies get tracks of their own, nearest the row.
+    set pin_x_sum [dict create]
+    set runs [dict create]
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        set row [lindex $rows $index]
+        foreach pin [concat [dict get $row pins] [dict get $row ring_pins]] {
+            lassign $pin net x
+            set sum [expr {[dict exists $pin_x_sum $net] ? [dict get $pin_x_sum $net] : 0.0}]
+            dict set pin_x_sum $net [expr {$sum + $x}]
+            dict lappend runs [list $index $net] $x
+        }
+    }
+    dict for {index row_risers} $risers {
+        foreach riser $row_risers {
+            lassign $riser net x
+            dict lappend runs [list [expr {$index - 1}] $net] $x
+            dict lappend runs [list $index $net] $x
+        }
+    }
+    set spined [lmap net $supplies {
+        expr {[llength [lsort -unique [dict get $channels_of $net]]] > 1 ? $net : [continue]}
+    }]
+    set spine_side [dict create]
+    foreach net [concat $spined $spine_nets] {
+        dict set spine_side $net [expr {[dict get $pin_x_sum $net] < 0 ? -1e6 : 1e6}]
+    }
+    foreach pair $net_pairs {
+        lassign $pair a b
+        if {$a in $spine_nets && $b in $spine_nets} {
+            dict set spine_side $b [expr {-[dict get $spine_side $a]}]
+        }
+    }
+
+    set slots_of [dict create]
+    set track_of [dict create]
+    set swap_of [dict create]
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        set span_of [dict create]
+        dict for {key xs} $runs {
+            lassign $key channel net
+            if {$channel != $index} {
+                continue
+            }
+            if {[dict exists $spine_side $net]} {
+                lappend xs [dict get $spine_side $net]
+            }
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.6)}]
+            dict set span_of $net [list [expr {$low - 0.3}] [expr {$high + 0.3}]]
+        }
+
+        # A mirrored pair shares one track where its runs stay apart, and
+        # takes two neighbouring tracks where they meet. Where both cross the
+        # axis, they swap tracks there, so that each sees the same
+        # neighbours as its partner.
+        set slots {}
+        set units {}
+        set paired {}
+        foreach net [lsort [dict keys $span_of]] {
+            if {$net in $supplies} {
+                dict set track_of [list $index $net] [llength $slots]
+                lappend slots [list $supply_width {{-1e9 1e9}}]
+            }
+        }
+        foreach pair $net_pairs {
+            lassign $pair a b
+            if {![dict exists $span_of $a] || ![dict exists $span_of $b]} {
+                continue
+            }
+            lassign [dict get $span_of $a] a_low a_high
+            lassign [dict get $span_of $b] b_low b_high
+            set low [expr {min($a_low, $b_low)}]
+            if {$a_high + $metal_space <= $b_low || $b_high + $metal_space <= $a_low} {
+                lappend units [list $low [list 0 $a $a_low $a_high] [list 0 $b $b_low $b_high]]
+            } elseif {abs($a_low + $b_high) < 0.01 && abs($a_high + $b_low) < 0.01
+                    && $a_low < 0 && $a_high > 0 && ![dict exists $spine_side $a]} {
+                set reach [expr {max(-$a_low, $a_high)}]
+                lappend units [list $low [list 0 $a -$reach $reach] [list 1 $b -$reach $reach]]
+                dict lappend swap_of $index [list $a $b]
+            } else {
+                lappend units [list $low [list 0 $a $a_low $a_high] [list 1 $b $b_low $b_high]]
+            }
+            lappend paired $a $b
+        }
+        dict for {net span} $span_of {
+            if {$net ni $supplies && $net ni $paired} {
+                lappend units [list [lindex $span 0] [concat 0 $net $span]]
+            }
+        }
+
+        # a unit is its leftmost end, then {step net low high} for each net
+        # on the slot found, or on the one above it
+        foreach unit [lsort -real -index 0 $units] {
+            set wanted [lrange $unit 1 end]
+            for {set slot 0} {1} {incr slot} {
+                set fits 1
+                foreach want $wanted {
+                    lassign $want step net net_low net_high
+                    set taken [lindex $slots [expr {$slot + $step}]]
+                    if {$taken eq {}} {
+                        continue
+                    }
+                    lassign $taken width intervals
+                    if {$width != $track_width} {
+                        set fits 0
+                    }
+                    foreach interval $intervals {
+                        if {[lindex $interval 0] < $net_high + $metal_space
+                                && $net_low < [lindex $interval 1] + $metal_space} {
+                            set fits 0
+                        }
+                    }
+                }
+                if {$fits} {
+                    break
+                }
+            }
+            foreach want $wanted {
+                lassign $want step net net_low net_high
+                set target [expr {$slot + $step}]
+                while {[llength $slots] <= $target} {
+                    lappend slots [list $track_width {}]
+                }
+                lset slots $target 1 [concat [lindex $slots $target 1] [list [list $net_low $net_high]]]
+                dict set track_of [list $index $net] $target
+            }
+        }
+        dict set slots_of $index $slots
     }
 
     # PLACEMENT AND CHANNELS
@@ -552,7 +1018,8 @@ proc build_block {} {
     set strap_pins {}
     set row_boxes {}
     set device_box {}
-    foreach row $rows {
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        set row [lindex $rows $index]
         set row_top [snap_um [expr {$row_bottom + [dict get $row height]}]]
         set row_box {}
         dict for {instance place} [dict get $row placement] {
@@ -573,19 +1040,22 @@ proc build_block {} {
 
         foreach pin [dict get $row pins] {
             lassign $pin net x depth
-            lappend strap_pins [list $net $x [expr {$row_top + $depth}] [llength $channels]]
+            lappend strap_pins [list $net $x [expr {$row_top + $depth}] $index]
         }
 
-        # supplies take the tracks nearest the row
-        set nets [dict get $row nets]
-        set supply_nets [lsort [lmap net $nets {expr {$net in $supplies ? $net : [continue]}}]]
-        set signal_nets [lsort [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}]]
         set y [expr {$row_top + $channel_clearance}]
-        set tracks [dict create]
-        foreach net [concat $supply_nets $signal_nets] {
-            set width [expr {$net in $supplies ? $supply_width : $track_width}]
-            dict set tracks $net [list [snap_um [expr {$y + $width / 2.0}]] $width]
+        set slot_y {}
+        foreach slot [dict get $slots_of $index] {
+            set width [lindex $slot 0]
+            lappend slot_y [list [snap_um [expr {$y + $width / 2.0}]] $width]
             set y [expr {$y + $width + $metal_space}]
+        }
+        set tracks [dict create]
+        dict for {key slot} $track_of {
+            lassign $key channel net
+            if {$channel == $index} {
+                dict set tracks $net [lindex $slot_y $slot]
+            }
         }
         lappend channels $tracks
         set row_bottom [snap_um [expr {$y - $metal_space + $channel_clearance}]]
@@ -594,15 +1064,13 @@ proc build_block {} {
     # GUARD RINGS
     set block_box $device_box
     foreach group $groups {
-        lassign $group first last well net
+        lassign $group first last well net width centre_x
         set box {}
         foreach row_box [lrange $row_boxes $first $last] {
             set box [grow_box $box $row_box]
         }
         lassign $box x1 y1 x2 y2
-        set width [snap_um [expr {$x2 - $x1 + 2 * $ring_offset}]]
         set height [snap_um [expr {$y2 - $y1 + 2 * $ring_offset}]]
-        set centre_x [snap_um [expr {($x1 + $x2) / 2.0}]]
         set centre_y [snap_um [expr {($y1 + $y2) / 2.0}]]
 
         set ring [lsearch -exact $groups $group]
@@ -626,29 +1094,28 @@ proc build_block {} {
     }
 
     # SPINES
-    # A net that appears in more than one channel is joined by a vertical
-    # metal2 spine at the side of the block nearer its pins.
-    set channels_of [dict create]
-    set pin_x_sum [dict create]
-    foreach pin $strap_pins {
-        lassign $pin net x y channel
-        dict lappend channels_of $net $channel
-        if {![dict exists $pin_x_sum $net]} {
-            dict set pin_x_sum $net 0.0
-        }
-        dict set pin_x_sum $net [expr {[dict get $pin_x_sum $net] + $x}]
-    }
-
+    # A spine is a vertical metal2 wire at the side of the block nearer the
+    # net's pins. Mirrored nets get spines at mirrored places.
     set spine_of [dict create]
     set left_x [expr {[lindex $block_box 0] - $channel_clearance}]
     set right_x [expr {[lindex $block_box 2] + $channel_clearance}]
-    foreach net [concat $supplies [lsort [dict keys $channels_of]]] {
-        if {[dict exists $spine_of $net] || ![dict exists $channels_of $net]
-                || [llength [lsort -unique [dict get $channels_of $net]]] < 2} {
+    foreach net [concat $spined $spine_nets] {
+        if {[dict exists $spine_of $net]} {
             continue
         }
         set width [expr {$net in $supplies ? $supply_width : $track_width}]
-        if {[dict get $pin_x_sum $net] < 0} {
+        set partner [expr {[dict exists $partner_of $net] ? [dict get $partner_of $net] : {}}]
+        if {$partner in $spine_nets} {
+            # both sides step out to the same offset
+            set offset [expr {max([lindex $block_box 0] - $left_x, $right_x - [lindex $block_box 2])}]
+            set left_x [expr {[lindex $block_box 0] - $offset}]
+            set right_x [expr {[lindex $block_box 2] + $offset}]
+            set pair [expr {[dict get $pin_x_sum $net] < 0 ? [list $net $partner] : [list $partner $net]}]
+            dict set spine_of [lindex $pair 0] [list [snap_um [expr {$left_x - $width / 2.0}]] $width]
+            dict set spine_of [lindex $pair 1] [list [snap_um [expr {$right_x + $width / 2.0}]] $width]
+            set left_x [expr {$left_x - $width - $metal_space}]
+            set right_x [expr {$right_x + $width + $metal_space}]
+        } elseif {[dict get $pin_x_sum $net] < 0} {
             dict set spine_of $net [list [snap_um [expr {$left_x - $width / 2.0}]] $width]
             set left_x [expr {$left_x - $width - $metal_space}]
         } else {
@@ -659,21 +1126,108 @@ proc build_block {} {
 
     # ROUTING
     # Straps on metal2 rise from every pin to its net's track on metal3 in the
-    # channel above. A via2 sits only where a strap or a spine meets its own
-    # net.
+    # channel above. A via2 sits only where a strap, a riser or a spine meets
+    # its own net.
     set track_span [dict create]
+    set add_to_track {{track_span channel net x} {
+        upvar $track_span spans
+        set key [list $channel $net]
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] low high
+            dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $key [list $x $x]
+        }
+    }}
+
+    # SWAPS
+    # The first net of a swapped pair climbs from the lower track to the
+    # upper one on metal3 at the axis. The second crosses under it on metal2,
+    # within swap_offset of the axis, where no other vertical may pass.
+    set swapped [dict create]
+    dict for {index pairs} $swap_of {
+        set tracks [lindex $channels $index]
+        set verticals {}
+        foreach pin $strap_pins {
+            lassign $pin net x y channel
+            if {$channel == $index} {
+                lappend verticals [list $x $y [lindex [dict get $tracks $net] 0]]
+            }
+        }
+        foreach {row_index from_below} [list $index 1 [expr {$index + 1}] 0] {
+            if {[dict exists $risers $row_index]} {
+                foreach riser [dict get $risers $row_index] {
+                    lassign $riser net x
+                    set y [lindex [dict get $tracks $net] 0]
+                    lappend verticals [expr {$from_below ? [list $x -1e9 $y] : [list $x $y 1e9]}]
+                }
+            }
+        }
+        set reach [expr {$swap_offset + $track_width + $metal_space}]
+        foreach pair $pairs {
+            lassign $pair a b
+            set low_y [lindex [dict get $tracks $a] 0]
+            set high_y [lindex [dict get $tracks $b] 0]
+            set clear 1
+            foreach vertical $verticals {
+                lassign $vertical x y1 y2
+                if {abs($x) < $reach && $y1 < $high_y + 1.0 && $y2 > $low_y - 1.0} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                dict set swapped [list $index $a] [list $low_y $high_y]
+                dict set swapped [list $index $b] [list $high_y $low_y]
+            } else {
+                puts "fdda layout: $a and $b keep their tracks in channel [expr {$index + 1}], a vertical is in the way at the axis"
+            }
+        }
+    }
+
+    set half [expr {$strap_width / 2.0}]
     foreach pin $strap_pins {
         lassign $pin net x y channel
-        lassign [dict get [lindex $channels $channel] $net] track_y width
-        set half [expr {$strap_width / 2.0}]
+        lassign [track_at $channels $swapped $channel $net $x] track_y width
         paint_box m2 [expr {$x - $half}] [expr {$y - 0.18}] [expr {$x + $half}] [expr {$track_y + $width / 2.0}]
         via2_at $x $track_y
-        set key [list $channel $net]
-        if {[dict exists $track_span $key]} {
-            lassign [dict get $track_span $key] low high
-            dict set track_span $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set track_span $key [list $x $x]
+        apply $add_to_track track_span $channel $net $x
+    }
+
+    dict for {index row_risers} $risers {
+        foreach riser $row_risers {
+            lassign $riser net x
+            set bottom_y [lindex [track_at $channels $swapped [expr {$index - 1}] $net $x] 0]
+            set top_y [lindex [track_at $channels $swapped $index $net $x] 0]
+            paint_box m2 [expr {$x - $track_width / 2.0}] [expr {$bottom_y - $track_width / 2.0}] \
+                [expr {$x + $track_width / 2.0}] [expr {$top_y + $track_width / 2.0}]
+            via2_at $x $bottom_y
+            via2_at $x $top_y
+            apply $add_to_track track_span [expr {$index - 1}] $net $x
+            apply $add_to_track track_span $index $net $x
+        }
+    }
+
+    set half [expr {$track_width / 2.0}]
+    dict for {index pairs} $swap_of {
+        foreach pair $pairs {
+            lassign $pair a b
+            if {![dict exists $swapped [list $index $a]]} {
+                continue
+            }
+            lassign [dict get $swapped [list $index $a]] low_y high_y
+            lassign [dict get $track_span [list $index $a]] a_low a_high
+            lassign [dict get $track_span [list $index $b]] b_low b_high
+
+            paint_box m3 [expr {$a_low - 0.3}] [expr {$low_y - $half}] $half [expr {$low_y + $half}]
+            paint_box m3 [expr {-$half}] [expr {$low_y - $half}] $half [expr {$high_y + $half}]
+            paint_box m3 [expr {-$half}] [expr {$high_y - $half}] [expr {$a_high + 0.3}] [expr {$high_y + $half}]
+
+            paint_box m3 [expr {$b_low - 0.3}] [expr {$high_y - $half}] [expr {-$swap_offset + 0.19}] [expr {$high_y + $half}]
+            via2_at [expr {-$swap_offset}] $high_y
+            paint_box m2 [expr {-$swap_offset - $half}] [expr {$low_y - $half}] [expr {-$swap_offset + $half}] [expr {$high_y + $half}]
+            paint_box m2 [expr {-$swap_offset - $half}] [expr {$low_y - $half}] [expr {$swap_offset + $half}] [expr {$low_y + $half}]
+            via2_at $swap_offset $low_y
+            paint_box m3 [expr {$swap_offset - 0.19}] [expr {$low_y - $half}] [expr {$b_high + 0.3}] [expr {$low_y + $half}]
         }
     }
 
@@ -694,6 +1248,9 @@ proc build_block {} {
                 dict set spine_span $net [list $track_y $track_y]
             }
         }
+        if {[dict exists $swapped $key]} {
+            continue
+        }
         set high [expr {max($high, $low + 0.6)}]
         paint_box m3 [expr {$low - 0.3}] [expr {$track_y - $width / 2.0}] \
             [expr {$high + 0.3}] [expr {$track_y + $width / 2.0}]
@@ -706,37 +1263,36 @@ proc build_block {} {
             [expr {$spine_x + $width / 2.0}] [expr {$top + 0.6}]
     }
 
-    # PORTS
-    # Each port is labelled on its spine, or on its track when the net stays
-    # in one channel.
+    # PORTS AND NET LABELS
+    # Each label sits on the net's spine, or else on the left end of its
+    # lowest track. Only the ports are made pins.
     set index 0
-    foreach port $ports {
-        incr index
-        if {[dict exists $spine_of $port]} {
-            lassign [dict get $spine_of $port] spine_x width
-            set bottom [lindex [dict get $spine_span $port] 0]
+    foreach net [concat $ports $labelled_nets] {
+        if {[dict exists $spine_of $net]} {
+            lassign [dict get $spine_of $net] spine_x width
+            set bottom [lindex [dict get $spine_span $net] 0]
             box values [um [expr {$spine_x - $width / 2.0}]] [um [expr {$bottom - 0.6}]] \
                 [um [expr {$spine_x + $width / 2.0}]] [um [expr {$bottom - 0.2}]]
-            label $port c metal2
+            label $net c metal2
         } else {
-            set keys [lsearch -all -inline -index 1 -exact [dict keys $track_span] $port]
-            if {$keys eq {}} {
-                error "port $port has no pin in the netlist table"
-            }
+            set keys [lsort -index 0 -integer [lsearch -all -inline -index 1 -exact [dict keys $track_span] $net]]
             set key [lindex $keys 0]
             set low [lindex [dict get $track_span $key] 0]
-            lassign [dict get [lindex $channels [lindex $key 0]] $port] track_y width
+            lassign [track_at $channels $swapped [lindex $key 0] $net $low] track_y width
             box values [um [expr {$low - 0.3}]] [um [expr {$track_y - $width / 2.0}]] \
                 [um [expr {$low + 0.1}]] [um [expr {$track_y + $width / 2.0}]]
-            label $port c metal3
+            label $net c metal3
         }
-        port make $index
+        if {$net in $ports} {
+            port make [incr index]
+        }
     }
 
     # OUTPUT
     lassign [cell_bbox] x1 y1 x2 y2
-    puts [format "fdda layout: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-        [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    puts [format "fdda layout: %.2f x %.2f um, %.0f um2, %d risers, spines for %s" \
+        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}] \
+        [llength [concat {*}[dict values $risers]]] [join [dict keys $spine_of] {, }]]
 
     writeall force
     gds write fdda.gds

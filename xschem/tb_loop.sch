@@ -91,7 +91,7 @@ C {devices/gnd.sym} 360 610 0 0 {name=l32 lab=GND}
 C {devices/isource.sym} 520 560 2 0 {name=IPROBEN value="DC 0 AC 0 180"}
 C {devices/lab_pin.sym} 520 510 0 1 {name=l33 sig_type=std_logic lab=FBN}
 C {devices/gnd.sym} 520 610 0 0 {name=l34 lab=GND}
-C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=1.85 vd=0 n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\}
+C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 vd=0 n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\}
 
 * The block has latched states, so each operating point is steered to the one in
 * which the outputs follow the input.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {OFFSET BENCH} 0 -520 0 0 0.6 0.6 {}
-T {unity gain operating point at zero input, and at plus and minus 1 V differential for headroom} 0 -470 0 0 0.3 0.3 {}
+T {unity gain operating point at zero input, and at plus and minus 1 V differential for headroom and gain} 0 -470 0 0 0.3 0.3 {}
 T {SUPPLY, BIAS AND COMMON MODE} 0 -400 0 0 0.4 0.4 {}
 T {INPUTS} 0 -140 0 0 0.4 0.4 {}
 T {LOADS} 1440 -180 0 0 0.4 0.4 {}
@@ -97,6 +97,22 @@ N 1260 1330 1260 1350 {}
 N 1200 1380 1220 1380 {}
 N 1260 1380 1260 1410 {}
 N 1260 1410 1260 1430 {}
+N 1320 490 1320 510 {}
+N 1320 570 1320 590 {}
+N 1520 490 1520 510 {}
+N 1520 570 1520 590 {}
+N 1120 690 1120 710 {}
+N 1120 770 1120 790 {}
+N 1320 690 1320 710 {}
+N 1320 770 1320 790 {}
+N 180 1590 180 1610 {}
+N 120 1640 140 1640 {}
+N 180 1670 180 1690 {}
+N 180 1640 300 1640 {}
+N 540 1590 540 1610 {}
+N 480 1640 500 1640 {}
+N 540 1670 540 1690 {}
+N 540 1640 660 1640 {}
 C {devices/vsource.sym} 40 -250 0 0 {name=VVDD value=\{vdd\}}
 C {devices/lab_pin.sym} 40 -300 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} 40 -200 0 0 {name=l2 lab=GND}
@@ -209,7 +225,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=""}
-C {devices/lab_pin.sym} 900 1070 0 1 {name=l55 sig_type=std_logic lab=copy_sf1}
+C {devices/lab_pin.sym} 900 1070 0 1 {name=l55 sig_type=std_logic lab=copy_cf1}
 C {devices/lab_pin.sym} 840 1120 0 0 {name=l56 sig_type=std_logic lab=copy_ibias}
 C {devices/gnd.sym} 900 1170 0 0 {name=l57 lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1240 1120 0 0 {name=XM_TAIL4
@@ -225,7 +241,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=""}
-C {devices/lab_pin.sym} 1260 1070 0 1 {name=l58 sig_type=std_logic lab=copy_sf2}
+C {devices/lab_pin.sym} 1260 1070 0 1 {name=l58 sig_type=std_logic lab=copy_cf2}
 C {devices/lab_pin.sym} 1200 1120 0 0 {name=l59 sig_type=std_logic lab=copy_ibias}
 C {devices/gnd.sym} 1260 1170 0 0 {name=l60 lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1120 0 0 {name=XM_IN1
@@ -310,18 +326,84 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=""}
 C {devices/lab_pin.sym} 1260 1330 0 1 {name=l77 sig_type=std_logic lab=copy_outp}
-C {devices/lab_pin.sym} 1200 1380 0 0 {name=l78 sig_type=std_logic lab=copy_ibias}
+C {devices/lab_pin.sym} 1200 1380 0 0 {name=l78 sig_type=std_logic lab=copy_vsk}
 C {devices/gnd.sym} 1260 1430 0 0 {name=l79 lab=GND}
-C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=1.85 vd=0
+C {devices/asrc.sym} 1320 540 0 0 {name=E_CF1 function="vol='v(xdut.cf1)'"}
+C {devices/lab_pin.sym} 1320 490 0 1 {name=l80 sig_type=std_logic lab=copy_cf1}
+C {devices/gnd.sym} 1320 590 0 0 {name=l81 lab=GND}
+C {devices/asrc.sym} 1520 540 0 0 {name=E_CF2 function="vol='v(xdut.cf2)'"}
+C {devices/lab_pin.sym} 1520 490 0 1 {name=l82 sig_type=std_logic lab=copy_cf2}
+C {devices/gnd.sym} 1520 590 0 0 {name=l83 lab=GND}
+C {devices/asrc.sym} 1120 740 0 0 {name=E_VSK function="vol='v(xdut.vsk)'"}
+C {devices/lab_pin.sym} 1120 690 0 1 {name=l84 sig_type=std_logic lab=copy_vsk}
+C {devices/gnd.sym} 1120 790 0 0 {name=l85 lab=GND}
+C {devices/asrc.sym} 1320 740 0 0 {name=E_VCN function="vol='v(xdut.vcn)'"}
+C {devices/lab_pin.sym} 1320 690 0 1 {name=l86 sig_type=std_logic lab=copy_vcn}
+C {devices/gnd.sym} 1320 790 0 0 {name=l87 lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 160 1640 0 0 {name=XM_CS3
+W=40
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=""}
+C {devices/lab_pin.sym} 180 1590 0 1 {name=l88 sig_type=std_logic lab=copy_sf1}
+C {devices/lab_pin.sym} 120 1640 0 0 {name=l89 sig_type=std_logic lab=copy_vcn}
+C {devices/lab_pin.sym} 180 1690 0 1 {name=l90 sig_type=std_logic lab=copy_cf1}
+C {devices/lab_pin.sym} 300 1640 0 1 {name=l91 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1640 0 0 {name=XM_CS4
+W=40
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=""}
+C {devices/lab_pin.sym} 540 1590 0 1 {name=l92 sig_type=std_logic lab=copy_sf2}
+C {devices/lab_pin.sym} 480 1640 0 0 {name=l93 sig_type=std_logic lab=copy_vcn}
+C {devices/lab_pin.sym} 540 1690 0 1 {name=l94 sig_type=std_logic lab=copy_cf2}
+C {devices/lab_pin.sym} 660 1640 0 1 {name=l95 sig_type=std_logic lab=GND}
+C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 vd=0
+.param n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\} m_start=\{vdd-1.95\} vsv_start=\{vdd-1.85\}
+.param vint_start=\{vdd-1.55\} vsk_start=0.95
 .option reltol=1e-5 vntol=1e-8
 
+* STARTING GUESS
 * The block has latched states, and signoff runs ngspice in HSPICE mode, where a DC sweep
 * solves every point from scratch as alterparam does. So the nodesets steer each operating
 * point to the state in which the outputs follow the input.
-.nodeset v(outp)=\{vcm+vd/2\} v(outn)=\{vcm-vd/2\} v(xdut.n1p)=\{vdd-1.1\} v(xdut.n1n)=\{vdd-1.1\}
+* The block's loop and bias nodes get nodesets of their own, read on the schematic at the
+* three corners. Without those on m and vsv, Newton can miss the node-1 servo and fall back
+* on gmin stepping. The pairs' sources and cf1/cf2 get none, since a guess there sent the
+* points at plus and minus 1 V into gmin stepping at ff_cold.
+.nodeset v(outp)=\{vcm+vd/2\} v(outn)=\{vcm-vd/2\} v(cms)=\{vcm\}
+.nodeset v(xdut.n1p)=\{n1p_start\} v(xdut.n1n)=\{n1n_start\} v(xdut.m)=\{m_start\}
+.nodeset v(xdut.vsv)=\{vsv_start\} v(xdut.vint)=\{vint_start\} v(xdut.vsk)=\{vsk_start\}
+.nodeset v(xdut.vbp)=\{vdd-1.55\} v(xdut.vcn)=1.4 v(xdut.vref)=\{vdd-1.95\} v(xdut.vrd)=\{vdd-1.1\}
+.nodeset v(xdut.su)=0.04
+
+* Where a sample's normal state is gone, Newton runs far off, the sense resistors'
+* voltage-dependent model opens and CMS floats, and the run ends on a singular matrix and
+* an overflow error. 1 TOhm from every node to ground keeps CMS tied, and moves the figures
+* by less than 0.01 uA and 2 uV.
+.option rshunt=1e12
 
 .control
+set num_threads=1
+
 * ZERO INPUT
+* A sample that lands on a latched state prints its real figures, so that it fails its rows.
 op
 let vos_mv = 1e3 * (v(outp) - v(outn) - v(inp) + v(inn))
 let vocm_err_mv = 1e3 * ((v(outp) + v(outn)) / 2 - v(vcm))
@@ -334,17 +416,38 @@ print idd_ua
 print itail_ua
 print isink_ua
 
-* HEADROOM AT FULL SCALE
-* The replicas copy the terminal voltages of the block's tails and pair devices. We keep
-* the worst margin and, as a check of the state, how far the outputs stray from the input.
-set devices = ( xm_tail1 xm_tail2 xm_tail3 xm_tail4 xm_in1 xm_in2 xm_fb1 xm_fb2 )
+* The points at plus and minus 1 V start from the loop nodes of the zero point, which carry
+* the sample's mismatch. A fixed guess there led Newton off into gmin stepping.
+set loop_nodes = ( n1p n1n m vsv vint vsk )
+foreach node $loop_nodes
+  let zero = v(xdut.$node)
+  set \{$node\}_zero = $&zero
+end
+
+* HEADROOM AND GAIN AT FULL SCALE
+* The replicas copy the terminal voltages of the block's tails, cascodes and pair devices.
+* We keep the worst margin, the output error at each end (outputs less input) and, as a
+* check of the state, the larger of the two errors.
+set devices = ( xm_tail1 xm_tail2 xm_tail3 xm_tail4 xm_cs3 xm_cs4 xm_in1 xm_in2 xm_fb1 xm_fb2 )
 set worst = 10
 set stray = 0
 foreach full_scale 1 -1
   alterparam vd=$full_scale
+  alterparam n1p_start=$n1p_zero
+  alterparam n1n_start=$n1n_zero
+  alterparam m_start=$m_zero
+  alterparam vsv_start=$vsv_zero
+  alterparam vint_start=$vint_zero
+  alterparam vsk_start=$vsk_zero
   reset
   op
-  let strayed = abs(v(outp) - v(outn) - v(inp) + v(inn))
+  let error = v(outp) - v(outn) - v(inp) + v(inn)
+  if $full_scale gt 0
+    set error_plus = $&error
+  else
+    set error_minus = $&error
+  end
+  let strayed = abs(error)
   if strayed gt $stray
     set stray = $&strayed
   end
@@ -357,6 +460,8 @@ foreach full_scale 1 -1
 end
 let sat_margin_mv = 1e3 * $worst
 let fullscale_error_mv = 1e3 * $stray
+let gain_err_mv = 1e3 * ($error_plus - $error_minus) / 2
 print sat_margin_mv
 print fullscale_error_mv
+print gain_err_mv
 .endc"}

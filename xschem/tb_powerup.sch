@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {POWER-UP BENCH} 0 -520 0 0 0.6 0.6 {}
-T {unity gain, 2 pF per side, supply, reference and inputs ramped from zero} 0 -470 0 0 0.3 0.3 {}
+T {unity gain, 2 pF per side, supply, reference and inputs ramped from zero, then IBIAS} 0 -470 0 0 0.3 0.3 {}
 T {INPUTS} 0 -140 0 0 0.4 0.4 {}
 T {SUPPLY, BIAS AND COMMON MODE} 0 -400 0 0 0.4 0.4 {}
 T {LOADS} 1440 -180 0 0 0.4 0.4 {}
@@ -38,7 +38,7 @@ N 1620 -30 1620 -10 {}
 C {devices/vsource.sym} 40 -250 0 0 {name=VVDD value="PWL(0 0 \{ramp\} \{vdd\})"}
 C {devices/lab_pin.sym} 40 -300 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} 40 -200 0 0 {name=l2 lab=GND}
-C {devices/isource.sym} 200 -250 0 0 {name=IIBIAS value=10u}
+C {devices/isource.sym} 200 -250 0 0 {name=IIBIAS value="PWL(0 0 \{ramp\} 0 \{2*ramp\} \{ibias\})"}
 C {devices/lab_pin.sym} 200 -300 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -200 0 1 {name=l4 sig_type=std_logic lab=IBIAS}
 C {devices/vsource.sym} 360 -250 0 0 {name=VVCM value="PWL(0 0 \{ramp\} \{vcm\})"}
@@ -69,12 +69,16 @@ C {devices/gnd.sym} 1480 -10 0 0 {name=l24 lab=GND}
 C {devices/capa.sym} 1620 -60 0 0 {name=CLOADN m=1 value=2p}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 1620 -10 0 0 {name=l26 lab=GND}
-C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=1.85 ramp=1u t_end=10u t_hold=\{t_end-2u\}
+C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 ibias=10u ramp=1u t_end=10u t_hold=\{t_end-2u\}
 .csparam t_end=\{t_end\} t_hold=\{t_hold\}
+* The trapezoidal default stops the ss_hot run on the supply ramp (timestep too small).
+.option method=gear
 
 .control
 * Every node starts at 0 V, so the run is a power-up from zero (Cases from a second
 * review of the plan, case 1). The outputs must reach VCM and stay there.
+* IBIAS comes last. It stays at 0 through the first ramp and rises to its full
+* value over a second one.
 tran 1n $&t_end uic
 let cm_error = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let differential = 1000 * (v(outp) - v(outn))

@@ -69,14 +69,26 @@ C {devices/gnd.sym} 1480 -10 0 0 {name=l24 lab=GND}
 C {devices/capa.sym} 1620 -60 0 0 {name=CLOADN m=1 value=2p}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 1620 -10 0 0 {name=l26 lab=GND}
-C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=1.85 window=153.8n edge=0.5n
+C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 window=153.8n edge=0.5n
 .param t_rise=\{10*window\} t_fall=\{20*window\} t_end=\{30*window\}
 .csparam window=\{window\} t_rise=\{t_rise\} t_fall=\{t_fall\} t_end=\{t_end\}
 .option reltol=1e-5 vntol=1e-8
 
+* STARTING GUESS
 * The block can latch with its outputs at a rail, so the first operating point is steered
-* to the zero-input state.
-.nodeset v(outp)=\{vcm\} v(outn)=\{vcm\}
+* to the zero-input state. The block's loop and bias nodes get the offset bench's nodesets.
+* Without them, Newton can miss the node-1 servo and fall back on gmin stepping, which at
+* ss_hot left some samples with their outputs below ground and the transient stopped at
+* its first step.
+.nodeset v(outp)=\{vcm\} v(outn)=\{vcm\} v(cms)=\{vcm\}
+.nodeset v(xdut.n1p)=\{vdd-1.1\} v(xdut.n1n)=\{vdd-1.1\} v(xdut.m)=\{vdd-1.95\}
+.nodeset v(xdut.vsv)=\{vdd-1.85\} v(xdut.vint)=\{vdd-1.55\} v(xdut.vsk)=0.95
+.nodeset v(xdut.vbp)=\{vdd-1.55\} v(xdut.vcn)=1.4 v(xdut.vref)=\{vdd-1.95\} v(xdut.vrd)=\{vdd-1.1\}
+.nodeset v(xdut.su)=0.04
+
+* 1 TOhm from every node to ground keeps CMS tied where the sense resistors' model opens
+* in a Newton step that runs far off (see the offset bench).
+.option rshunt=1e12
 
 .control
 * The inputs leave zero at 10 ns and reach -1 V by 60 ns, so the run starts from the

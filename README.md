@@ -43,6 +43,14 @@ make plots
 
 `make tables` runs `nil-settle tables`, which builds gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification and a mismatch table of both at tt, all from ngspice runs of the kit's models, into `build/tables`. Each table is checked against a direct ngspice run, and the command fails when a check misses. `make pair` runs the single-pair simulation that settles how the paper's It,GBW reads the load. `make plots` draws the gm/ID curves into doc/. The note "Device tables" in doc/ gives the grids, the lookups, the checks and their figures.
 
+## Second-cut study
+
+```
+make study
+```
+
+`make study` runs the project's benches on the schematic netlist of every candidate in `study/second_cut`, each at its own VCM and at every corner, through `signoff sim`. It writes a table of the common-mode and differential margins, the inner common-mode loop, the supply current, the settling errors and the power-up error to `build/study/table.rst`, and the chosen cut's current by branch and its node-1 hold's share of the offset to `build/study/study.json`. It takes several minutes and is not part of CI. The note "The fdda block, second cut" in doc/ gives its figures.
+
 ## Tools
 
 The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KLayout, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/fdda.toml` judges the built block with DRC, LVS, extraction and the benches at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or built yet are listed in `signoff/pending`, which the CI run prints at its end.
@@ -59,6 +67,7 @@ The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KL
 | `build/tables/mismatch.csv`, `mismatch_fit.csv` | `nil_settle/mismatch.py` and the kit's models | ngspice, `nil-settle tables` |
 | `build/pair/report.json` | `designs/fdda.toml` and the tt tables | ngspice, `nil-settle pair` |
 | `doc/gmid_*.png` (committed) | `build/tables` | `make plots` |
+| `build/study/table.rst`, `study.json` | `study/second_cut` and the bench netlists | signoff sim, `make study` |
 
 The netlist writer sets W, L, nf and the multiplier of each kit device in a schematic from the sizes file:
 
