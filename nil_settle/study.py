@@ -92,8 +92,42 @@ def candidates(path=STUDY / "candidates.toml"):
     return found
 
 
+# DECKS
+def netlist_nets(netlist_text):
+    """Every net that an instance line of the candidate's netlist names."""
+    nets = set()
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words or not words[0][0] in "XxRrCcMm":
+            continue
+        for word in words[1:]:
+            if "=" in word or word.startswith("sky130_fd_pr__"):
+                break
+            nets.add(word.lower())
+    return nets
+
+
+def fit_nodesets(deck_text, nets):
+    """The deck with its nodesets on block nets that the candidate lacks left out.
+
+    The benches steer the second cut's inner nodes by name, and a nodeset on a
+    net that a candidate does not have stops ngspice.
+    """
+    lines = []
+    for line in deck_text.splitlines():
+        if not line.lower().startswith(".nodeset"):
+            lines.append(line)
+            continue
+        terms = re.findall(r"v\(([^)]*)\)\s*=\s*(\{[^}]*\}|\S+)", line, flags=re.IGNORECASE)
+        kept = [f"v({node})={value}" for node, value in terms
+                if not node.lower().startswith("xdut.") or node.lower().split(".", 1)[1] in nets]
+        if kept:
+            lines.append(".nodeset " + " ".join(kept))
+    return "\n".join(lines) + "\n"
+
+
 # CONFIGURATION
-def configuration(candidate, specification=kit.SPECIFICATION):
+def configuration(candidate, specification=kit.SPECIFICATION, decks=None):
     """A signoff configuration that runs the candidate's schematic netlist."""
     lines = ['kind = "analog"', 'kit = "sky130"', f'name = "study_{candidate.name}"', ""]
     for corner in kit.corners(specification):
@@ -116,7 +150,7 @@ def configuration(candidate, specification=kit.SPECIFICATION):
         f'ports = "{PORTS}"',
         "",
     ]
-    for bench, deck in BENCHES.items():
+    for bench, deck in (decks or BENCHES).items():
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{deck}"', ""]
     for figure in FIGURES:
         lines += ["[[spec]]", f'name = "{figure.key}"', f'figure = "{figure.figure}"']
@@ -197,8 +231,17 @@ def simulate(config, bench, candidate):
 def study_candidate(candidate, output):
     folder = output / candidate.name
     folder.mkdir(parents=True, exist_ok=True)
+    nets = netlist_nets(candidate.netlist.read_text())
+    decks = {}
+    for bench, deck in BENCHES.items():
+        try:
+            text = Path(deck).read_text()
+        except OSError as error:
+            raise StudyError(f"cannot read the {bench} deck {deck}: {error}") from error
+        decks[bench] = folder / f"{bench}.spice"
+        decks[bench].write_text(fit_nodesets(text, nets))
     config = folder / "study.toml"
-    config.write_text(configuration(candidate))
+    config.write_text(configuration(candidate, decks=decks))
 
     values = []
     logs = {}

@@ -216,3 +216,24 @@ def test_hold_shares_fail_without_the_kit_parameter(tmp_path):
     figures = {"xm_tr1_per_volt": -0.17, "xm_tt1_per_volt": -0.04, "node1_ohms": -3e4, "hold_ua": 2.8}
     with pytest.raises(StudyError):
         study.hold_shares(figures, NETLIST, models)
+
+
+# DECKS
+def test_netlist_nets_are_the_instances_terminals():
+    nets = study.netlist_nets(NETLIST)
+    assert nets == {"n1p", "m", "vdd", "vsv", "vss"}
+
+
+def test_nodesets_on_absent_block_nets_are_left_out():
+    deck = ("* bench\n.nodeset v(outp)={vcm} v(xdut.n1p)={vdd-1.1} v(xdut.vsk)=0.95\n"
+            ".nodeset v(xdut.vint)={vdd-1.55}\nop\n")
+    fitted = study.fit_nodesets(deck, {"n1p", "outp"})
+    assert ".nodeset v(outp)={vcm} v(xdut.n1p)={vdd-1.1}\n" in fitted
+    assert "vsk" not in fitted
+    assert "vint" not in fitted
+    assert fitted.endswith("op\n")
+
+
+def test_nodesets_on_present_nets_are_kept_whole():
+    deck = ".nodeset v(xdut.m)={vdd-1.95} v(xdut.vsk)=0.95\n"
+    assert study.fit_nodesets(deck, {"m", "vsk"}) == deck

@@ -48,9 +48,9 @@ XC_C1 z1 OUTP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 m=1
 XC_C2 z2 OUTN sky130_fd_pr__cap_mim_m3_1 W=16 L=16 m=1
 * common-mode sense
 XR_S1 OUTP CMS VSS sky130_fd_pr__res_xhigh_po_0p69 L=100 mult=1 m=1
-XC_S1 CMS OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XC_S1 CMS OUTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 XR_S2 OUTN CMS VSS sky130_fd_pr__res_xhigh_po_0p69 L=100 mult=1 m=1
-XC_S2 CMS OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XC_S2 CMS OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 * error amplifier, proportional path
 XM_CA cma CMX sca VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 m=1
 XM_CB VDD VCM scb VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 m=1
