@@ -12,8 +12,8 @@ The block is a two-stage Miller-compensated FDDA in unity gain, with 72 devices.
 - VCM is 2.0 V. The cascodes need the extra 0.15 V at full scale, where the low-side feedback source sits near 0.45 V.
 - Node-1 hold. XR_H1 and XR_H2 (580 kOhm each, bypassed by XC_H1 and XC_H2) give the midpoint m of node 1. XM_HB draws 2.8 uA through them, so that m sits 0.8 V below node 1's common mode, and m drives the gates of the slices XM_TR1 and XM_TR2 (4/20). The slices pull node 1's common mode back wherever it moves.
 - Output-current servo. XM_RF is a PMOS diode at the output device's current density, fed from IBIAS through XR_RR and XM_RB, so that vref sits where m should be. The PMOS pair XM_VA and XM_VB compares m with vref and integrates the difference on XC_V into vsv, which drives the trims XM_TT1 and XM_TT2 (1/20) into node 1. The output devices therefore carry a current set by XM_RF at every corner, and not by the difference of the tails' and loads' currents.
-- Output stage. XM_OUT1 and XM_OUT2 (40/0.5) drive the outputs, and the sinks XM_SK1 and XM_SK2 (80/2) sit on vsk. The diode XM_SKD on vsk is fed by the replicas XM_RP1 and XM_RP2, a tenth of an output device each with its gate on node 1. A move of node 1's common mode moves the output devices and the sinks together and leaves the output common mode alone. XC_C1 and XC_C2 (16 um square, 0.52 pF) with XR_Z1 and XR_Z2 compensate each side. The capacitor is above the plan's 0.35 to 0.5 pF. It leaves 57 degrees at ff_cold on the schematic, where 14 um square gave about 52 degrees in exploratory runs that the project does not keep.
-- Common-mode feedback. The outputs are sensed into CMS as before. The proportional path XM_CA and XM_CB (10 uA tails) drives the mirror XM_CE, XM_CD into vsk, and XM_CK takes the mirror's standing current out again. The integrator XM_IA to XM_ID charges XC_I into vint, which sets the small current of XM_CI into vsk. XM_CL limits that current, so that the integrator cannot wind up far during power-up.
+- Output stage. XM_OUT1 and XM_OUT2 (40/0.5) drive the outputs, and the sinks XM_SK1 and XM_SK2 (80/2) sit on vsk. The diode XM_SKD on vsk is fed by the replicas XM_RP1 and XM_RP2, a tenth of an output device each with its gate on node 1. A move of node 1's common mode moves the output devices and the sinks together and leaves the output common mode alone. XC_C1 and XC_C2 (16 um square, 0.52 pF) with XR_Z1 and XR_Z2 compensate each side. The capacitor is above the plan's 0.35 to 0.5 pF. It leaves 56 degrees at ff_cold on the schematic, where 14 um square gave about 52 degrees in exploratory runs that the project does not keep.
+- Common-mode feedback. The outputs are sensed into CMS through XR_S1 and XR_S2 as before. Their bypass capacitors XC_S1 and XC_S2 are 10 um square, twice the first cut's side, and give the common-mode loop its lead. With 5 um square the extracted block had 49.7 degrees at ff_cold, in a sign-off run of commit a527b7b that we stopped once its cmfb figures were in. The proportional path XM_CA and XM_CB (10 uA tails) drives the mirror XM_CE, XM_CD into vsk, and XM_CK takes the mirror's standing current out again. The integrator XM_IA to XM_ID charges XC_I into vint, which sets the small current of XM_CI into vsk. XM_CL limits that current, so that the integrator cannot wind up far during power-up.
 - Start-up. XM_SN watches vsk. When the output devices and their replicas are off, vsk falls, su rises, and XM_SW1 and XM_SW2 tie node 1 to the feedback pair's sources until the outputs come up.
 
 Ports
@@ -45,7 +45,7 @@ The study
 - sink_cmfb_1v85: the second cut at the first cut's VCM.
 - second_cut: the chosen cut, at 2.0 V.
 
-Each figure is the worst over the corners, and over zero and plus and minus 1 V input where the bench runs all three. The table comes from the ``make study`` run of commit a527b7b with the nodeset filter described below. The settle errors are against the specification's 244 uV, the inner loop against 0 dB and both margins against 55 degrees.
+Each figure is the worst over the corners, and over zero and plus and minus 1 V input where the bench runs all three. The table comes from the ``make study`` run of commit 39960d6. The settle errors are against the specification's 244 uV, the inner loop against 0 dB and both margins against 55 degrees.
 
 ====================  ==========  ==========  ==================  ==============  ===========  ============  ===========  ============  =============  ============
 Candidate             VCM (V)     CM margin   Inner loop (dB)     Margin (deg)    Supply at    CM error      Settle tt    Settle        Settle         Power-up
@@ -54,8 +54,8 @@ Candidate             VCM (V)     CM margin   Inner loop (dB)     Margin (deg)  
 first_cut             1.85        3.4         37.2                59.0            344.3        7.4           1.84e6       1.08e5        2.00e6         7.8
 sink_cmfb             1.85        no value    no value            53.6            381.5        5.8           1.72e5       9,233         19,430         102.4
 cascoded_first_cut    2.00        7.1         22.9                51.2            359.0        7.3           1.62e6       15,400        617,500        7.5
-sink_cmfb_1v85        1.85        44.1        10.5                55.7            343.7        5.1           no value     1,889         9,216          5.8
-second_cut            2.00        61.2        -5.2                57.0            338.7        4.3           661          1,066         221            -14.3
+sink_cmfb_1v85        1.85        55.0        10.5                55.5            343.7        5.1           no value     1,828         9,216          5.8
+second_cut            2.00        71.3        -5.2                56.3            338.7        4.3           408          713           457            -14.8
 ====================  ==========  ==========  ==================  ==============  ===========  ============  ===========  ============  =============  ============
 
 Two cells have no value, and we give the reason rather than a figure:
@@ -74,7 +74,7 @@ Why the second cut
 - The resistive node-1 hold alone sets node 1's level from the difference of the tails' and loads' currents, through the slices' small transconductance. In exploratory runs on the schematic, which the project does not keep, a 15 percent change of the hold's bias current halved the output stage's current. The servo sets it from XM_RF instead: the supply current is 339 uA at tt, 359 uA at ss_hot and 322 uA at ff_cold on the schematic.
 - The second cut also comes up from power-up within 20 mV at every corner on the schematic, which the first cut did not do on the extracted block.
 
-The settling row is not met on the schematic at tt and ss_hot. In a traced settle run at tt on the schematic, outside the study, the output common mode dipped by about 20 mV after the slewing edge and recovered at the CMFB's speed. At full scale that recovery reaches the differential output through the finite loop gain, which is 53 dB at tt. In exploratory runs on the schematic (not kept in the project), a stronger proportional path, a mirror of 4 to 1 into vsk, settled at all three corners, but the common-mode margin then fell to 42 degrees and the power-up error rose to 715 mV at ff_cold. We name that attempt here, and the row stays open.
+The settling row is not met on the schematic at any corner. In a traced settle run at tt on the schematic, outside the study, the output common mode dipped by about 20 mV after the slewing edge and recovered at the CMFB's speed. At full scale that recovery reaches the differential output through the finite loop gain, which is 53 dB at tt. In exploratory runs on the schematic (not kept in the project), a stronger proportional path, a mirror of 4 to 1 into vsk, settled at all three corners, but the common-mode margin then fell to 42 degrees and the power-up error rose to 715 mV at ff_cold. We name that attempt here, and the row stays open.
 
 Node-1 hold and offset (design review S1)
 -----------------------------------------

@@ -92,11 +92,18 @@ C {devices/isource.sym} 520 560 2 0 {name=IPROBEN value="DC 0 AC 0 180"}
 C {devices/lab_pin.sym} 520 510 0 1 {name=l33 sig_type=std_logic lab=FBN}
 C {devices/gnd.sym} 520 610 0 0 {name=l34 lab=GND}
 C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 vd=0 n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\}
+.param m_start=\{vdd-1.95\} vsv_start=\{vdd-1.85\} vint_start=\{vdd-1.55\} vsk_start=0.95
 
 * The block has latched states, so each operating point is steered to the one in
 * which the outputs follow the input.
+* The loop and bias nodes get the offset bench's nodesets, and 1 TOhm from every
+* node to ground keeps CMS tied where Newton runs far off (see the offset bench).
 .nodeset v(outp)=\{vcm+vd/2\} v(outn)=\{vcm-vd/2\} v(cms)=\{vcm\}
 .nodeset v(xdut.n1p)=\{n1p_start\} v(xdut.n1n)=\{n1n_start\}
+.nodeset v(xdut.m)=\{m_start\} v(xdut.vsv)=\{vsv_start\} v(xdut.vint)=\{vint_start\} v(xdut.vsk)=\{vsk_start\}
+.nodeset v(xdut.vbp)=\{vdd-1.55\} v(xdut.vcn)=1.4 v(xdut.vref)=\{vdd-1.95\} v(xdut.vrd)=\{vdd-1.1\} v(xdut.su)=0.04
+
+.option rshunt=1e12
 
 .control
 set num_threads=1
@@ -108,6 +115,10 @@ let margin = -1e3
 let ugf_mhz = 0
 let n1p_zero = 0
 let n1n_zero = 0
+let m_zero = 0
+let vsv_zero = 0
+let vint_zero = 0
+let vsk_zero = 0
 let gain_db = 0
 
 foreach input 0 1 -1
@@ -129,12 +140,20 @@ foreach input 0 1 -1
   if $input ne 0
     alterparam n1p_start = $&n1p_zero
     alterparam n1n_start = $&n1n_zero
+    alterparam m_start = $&m_zero
+    alterparam vsv_start = $&vsv_zero
+    alterparam vint_start = $&vint_zero
+    alterparam vsk_start = $&vsk_zero
   end
   reset
   op
   if $input eq 0
     let n1p_zero = v(xdut.n1p)
     let n1n_zero = v(xdut.n1n)
+    let m_zero = v(xdut.m)
+    let vsv_zero = v(xdut.vsv)
+    let vint_zero = v(xdut.vint)
+    let vsk_zero = v(xdut.vsk)
   end
   let output_cm = (v(outp) + v(outn))/2
   let output_diff = v(outp) - v(outn)
