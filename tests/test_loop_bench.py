@@ -94,6 +94,13 @@ def decks(tmp_path_factory, home):
     return found
 
 
+# The benches set nodesets on the block's inner loop and bias nodes. The
+# macromodel has none of them, so the stand-in ties each to VSS through 1 GOhm,
+# where a nodeset pulls on nothing that the hand figures depend on.
+STEERED_NETS = "".join(f"R_{net} {net} VSS 1g\n" for net in
+                       ("m", "vsv", "vint", "vsk", "vbp", "vcn", "vref", "vrd", "su"))
+
+
 def run(decks, home, tmp_path, bench, c1, sense_offset=0, inner_gain=0.001, inner_slope=0, edit=None):
     # The block's own subcircuit gives way to the macromodel, as signoff puts
     # the extracted block in its place.
@@ -109,6 +116,7 @@ def run(decks, home, tmp_path, bench, c1, sense_offset=0, inner_gain=0.001, inne
         f".subckt fdda {PORTS}\n"
         f"x1 {PORTS} n1p n1n two_pole c1={c1} sense_offset={sense_offset}"
         f" inner_gain={inner_gain} inner_slope={inner_slope}\n"
+        f"{STEERED_NETS}"
         ".ends\n"
     )
     deck = tmp_path / f"{bench}_{c1}.spice"
