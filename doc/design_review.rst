@@ -3,7 +3,7 @@ Design review: findings and coverage
 
 This table follows each finding of the plan's review ("Design review of the plan", serious and minor findings) and each case of the second review of the plan, through the project. For each we give the failing case in a few words, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
-The figures come from sign-off run 1 (``signoff run signoff/fdda.toml`` on the extracted first cut, described under "Run 1" below) unless a row names another run.
+The figures come from sign-off run 1 (``signoff run signoff/fdda.toml`` on the extracted first cut, described under "Run 1" below) unless a row names another run. The review of the second cut has a section of its own below, with the sign-off run of the second cut.
 
 Serious findings
 ----------------
@@ -127,6 +127,103 @@ Second review of the plan
      - The tool can size a DAC far larger than the load its driver is sized for.
      - Held, and it holds for the proof block itself. The tool compares 2^Nc Co with its bottom-plate parasitic against Ct and stops with both values named. For the proof block's dual DAC that is 2.08 nF against 2 pF.
      - ``tests/test_size.py``: a load 0.1 percent above the DAC passes and 0.1 percent below stops, and the proof block's command exits 1 naming both values. The sizing of the block by the tool waits on it (nil-settle:tool:sizing).
+
+Review of the second cut
+------------------------
+
+These rows follow the findings of the plan's review of the second cut (the plan's "Review of the second cut"). The second cut itself is described in the note "The fdda block, second cut".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The node-1 slice alone takes the offset row out of reach.
+     - serious
+     - The slices are 4/20, long and narrow, and their gates sit on the sense midpoint m behind a common shift of 0.8 V. The shift is the hold current of XM_HB through the sense resistors, not a device, and the output-current servo sets node 1's level, so that the shift's own accuracy does not matter.
+     - ``make study`` (sensitivity deck, run of 39960d6): the slices' share is 0.33 mV and the whole hold's, with the servo trims and the sense resistors, is 0.41 mV, within 0.5 mV. The offset row stays on fdda:spec:offset for the first stage.
+   * - S2
+     - The second cut and the offset changes together break the current row.
+     - serious
+     - The IBIAS diode is the device the tails copy, the start-up sense runs at 0.6 uA, and there is no separate tail-bias branch. The current by branch is in the second cut's note.
+     - Binding row supply_current: 338.7 uA at tt on the schematic (``make study``, run of 39960d6) and 338.4 uA on the extracted block (the sign-off run of aad13ae), within 380 uA.
+   * - S3
+     - The yield row fails on the gain mismatch of the two pairs.
+     - serious
+     - Not fixed in this cut: XR_DI and XR_DF are still res_xhigh_po_1p41. The offset bench now prints gain_err_mv, half the difference of the errors at plus and minus 1 V.
+     - offset.gain_err_mv at every corner (5.97 mV at tt, 4.73 at ss_hot and 6.27 at ff_cold, nominal, in the sign-off run of aad13ae). The resistors and the tool's budget group are the offset issue's work, and its runs will cover this row. The yield row stays on fdda:spec:low_voltage_yield.
+   * - S4
+     - At the crossing of slow transistors with low passives, both margins fall below 55 degrees.
+     - serious
+     - Not run in this cut. The nulling resistor is still a fixed res_high_po.
+     - The offset issue's runs at the two crossings, outside CI, on the schematic and the extracted block. Until then nil-settle:study:crossings holds it.
+
+Minor findings of the second review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Schematic netlists carry no junction areas, so schematic margins are optimistic.
+     - minor
+     - Only the extracted figures judge a row. The study's table is on the schematic and says so.
+     - The common-mode margin at ff_cold is 71.3 degrees on the schematic (``make study``, run of 39960d6) and 66.2 degrees extracted in the sign-off run of aad13ae.
+   * - The margin against the outputs-at-zero latch is only the slice's share of node 1's current.
+     - minor
+     - The start-up sense now watches vsk, which falls when the output devices and their replicas are off, whatever the share.
+     - Power-up bench at every corner (below). The crossings stay on nil-settle:study:crossings.
+   * - Output common mode spreads under mismatch.
+     - minor
+     - The cm_error row is judged at typical, and the spread is reported.
+     - offset.vocm_err_mv over the 40 samples of the sign-off run of aad13ae at tt: -14.1 to 18.2 mV, a sigma of 5.6 mV, against 0.67 mV without mismatch.
+   * - The power-up bench drove IBIAS from the start.
+     - minor
+     - IBIAS now stays at 0 through the first microsecond and ramps to 10 uA over the second.
+     - ``xschem/tb_powerup.sch``, every corner in the sign-off run of aad13ae (below).
+   * - The loads have about 480 mV of headroom at ss_hot, not over 1 V.
+     - minor
+     - The loads are not degenerated in this cut. The headroom figure covers the tails, the cascodes and the pair devices, not the loads.
+     - The offset issue, which adds the load degeneration and its margin.
+
+Sign-off run of the second cut
+------------------------------
+
+The sign-off run of aad13ae is ``signoff run signoff/fdda.toml`` in the working folder, on views built from that commit with ``make all``. Its spec check took 894 s on 8 cores. DRC, LVS with device sizes, extraction, the lock and the planted fault passed, and the layout's bounding box is 62,700 um2. The verdict, with the pending rows below, is SIGNOFF OPEN.
+
+Nominal figures on the extracted block:
+
+============================  ==========  ==========  ==========
+Figure                        tt          ss_hot      ff_cold
+============================  ==========  ==========  ==========
+settle.error_uv               1,146       837         623
+settle.settled                0           0           0
+settle.sr_fall_vus            35.1        26.9        46.1
+offset.vocm_err_mv            0.67        3.91        -0.59
+offset.idd_ua                 338.4       354.4       325.9
+offset.isink_ua               65.8        73.1        59.9
+offset.sat_margin_mv          54.0        9.7         90.7
+offset.gain_err_mv            5.97        4.73        6.27
+loop.pm_deg                   63.7        66.5        57.7
+loop.ugf_mhz                  8.4         6.5         10.9
+cmfb.pm_deg                   73.6        79.2        66.2
+cmfb.ugf_mhz                  3.9         2.8         5.2
+cmfb.inner_db                 -12.8       -12.8       -9.2
+powerup.cm_err_mv             -34.3       -9.0        -44.1
+============================  ==========  ==========  ==========
+
+- Met on the extracted block at every corner: the common-mode margin (66.2 degrees worst), the differential margin (57.7 degrees worst), the supply current (338.4 uA at tt), the output common-mode error and the own stretch rows headroom and inner_loop.
+- The offset row: all 40 samples gave values and none latched. The mean is 0.93 mV and the sigma 3.09 mV, so mean plus three sigma is 10.2 mV against 6 mV.
+- The yield row: all 40 samples at ss_hot gave values, and none settled. 23 ended more than 8 mV off the input, which is the gain mismatch of S3, and the other 17 missed 244 uV with errors from 560 uV.
+- Power-up misses at tt and ff_cold. At ff_cold the common mode rings through the CMFB's integrator after the start-up phase and is 44 mV low at 8 us. On the schematic the same bench meets the row at every corner (-14.8 mV worst, ``make study``, run of 39960d6). Exploratory runs on the extracted block with other integrator, limiter, servo and start-up sizes moved the worst corner between 41 mV and 329 mV without meeting the row, and we did not keep them.
 
 Run 1
 -----

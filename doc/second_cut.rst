@@ -72,7 +72,7 @@ Why the second cut
 - Cascoding those tails alone (cascoded_first_cut) leaves 23 dB, because node 1 still drives the output devices without any check. Moving the CMFB to the sinks, with replicas that make the sinks follow the output devices, cuts that path. Without cascodes (sink_cmfb) the inner loop still reaches 3.6 dB at full scale, and the common-mode margin falls to 24.5 degrees at tt and 45.1 degrees at ss_hot (the study's cmfb log of that candidate).
 - With both, the second cut at 1.85 V still reaches 10 dB of inner loop, because the cascodes run out of headroom at full scale. At 2.0 V the inner loop stays at -5.2 dB or less at every corner, and both margins hold.
 - The resistive node-1 hold alone sets node 1's level from the difference of the tails' and loads' currents, through the slices' small transconductance. In exploratory runs on the schematic, which the project does not keep, a 15 percent change of the hold's bias current halved the output stage's current. The servo sets it from XM_RF instead: the supply current is 339 uA at tt, 359 uA at ss_hot and 322 uA at ff_cold on the schematic.
-- The second cut also comes up from power-up within 20 mV at every corner on the schematic, which the first cut did not do on the extracted block.
+- The second cut comes up from power-up within 20 mV at every corner on the schematic. On the extracted block it still misses at tt and ff_cold, which "Design review: findings and coverage" gives with the other extracted figures.
 
 The settling row is not met on the schematic at any corner. In a traced settle run at tt on the schematic, outside the study, the output common mode dipped by about 20 mV after the slewing edge and recovered at the CMFB's speed. At full scale that recovery reaches the differential output through the finite loop gain, which is 53 dB at tt. In exploratory runs on the schematic (not kept in the project), a stronger proportional path, a mirror of 4 to 1 into vsk, settled at all three corners, but the common-mode margin then fell to 42 degrees and the power-up error rose to 715 mV at ff_cold. We name that attempt here, and the row stays open.
 
