@@ -201,7 +201,7 @@ def test_hold_shares_match_a_hand_calculation(tmp_path):
                "node1_ohms": -29810.0, "hold_ua": 2.7628}
     shares = study.hold_shares(figures, NETLIST, models)
 
-    # By hand: 12 mV/sqrt(80) = 1.3416 mV, times 0.17317 and sqrt(2).
+    # Worked out: 12 mV/sqrt(80) = 1.3416 mV, times 0.17317 and sqrt(2).
     assert shares["slices"] == pytest.approx(0.3286, abs=5e-4)
     # 12 mV/sqrt(20) = 2.6833 mV, times 0.038698 and sqrt(2).
     assert shares["trims"] == pytest.approx(0.1468, abs=5e-4)
