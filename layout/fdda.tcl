@@ -34,6 +34,7 @@ set netlist {
     XM_VT     pfet_g5v0d10v5     sva    vrd    VDD    VDD
     XM_VC     nfet_g5v0d10v5     vda    vda    VSS    VSS
     XM_VD     nfet_g5v0d10v5     vsv    vda    VSS    VSS
+    XM_VK     nfet_g5v0d10v5     VDD    vrd    vsv    VSS
     XC_V      cap_mim_m3_1       vsv    VSS
     XM_TT1    pfet_g5v0d10v5     n1p    vsv    VDD    VDD
     XM_TT2    pfet_g5v0d10v5     n1n    vsv    VDD    VDD
@@ -91,7 +92,7 @@ set floorplan {
     {XM_IA XM_TAIL3 XM_CS3 | XR_DF XM_CN | XM_CS4 XM_TAIL4 XM_IB}
     {XM_RB XM_IT XM_TAIL1 | XR_DI | XM_TAIL2 XC_I}
     {XR_Z1 XM_SW1 XM_CA XM_IN1 XM_FB1 | XM_FB2 XM_IN2 XM_CB XM_SW2 XR_Z2}
-    {XR_RR XM_VC XR_S1 XC_C1 XM_BM XM_CT1 XR_H1 XC_H1 XM_SK1 | XM_SKD XM_CK XM_HB XM_SN |
+    {XM_VK XR_RR XM_VC XR_S1 XC_C1 XM_BM XM_CT1 XR_H1 XC_H1 XM_SK1 | XM_SKD XM_CK XM_HB XM_SN |
      XM_SK2 XC_H2 XR_H2 XM_CT2 XM_BN XC_C2 XR_S2 XM_VD XR_CA}
     {XC_V XM_RF XM_IC XM_VA XM_TT1 XC_S1 XM_OUT1 XM_TR1 XM_RP1 XM_CE | XM_CI |
      XM_CD XM_RP2 XM_TR2 XM_OUT2 XC_S2 XM_TT2 XM_VB XM_ID XM_VT XM_SP}

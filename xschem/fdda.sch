@@ -275,6 +275,10 @@ N 4680 90 4680 70 {lab=n1n}
 N 4640 120 4620 120 {lab=su}
 N 4680 150 4680 170 {lab=sf1}
 N 4680 120 4800 120 {lab=VSS}
+N 3260 -810 3260 -830 {lab=VDD}
+N 3220 -780 3200 -780 {lab=vrd}
+N 3260 -750 3260 -730 {lab=vsv}
+N 3260 -780 3300 -780 {lab=VSS}
 C {devices/iopin.sym} -420 -1200 0 0 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} -420 -1160 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -560 -1200 0 0 {name=p3 lab=INP sim_pinnumber=3}
@@ -1306,3 +1310,20 @@ C {devices/lab_pin.sym} 4680 70 0 1 {name=l216 sig_type=std_logic lab=n1n}
 C {devices/lab_pin.sym} 4620 120 0 0 {name=l217 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 4680 170 0 1 {name=l218 sig_type=std_logic lab=sf1}
 C {devices/lab_pin.sym} 4800 120 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3240 -780 0 0 {name=XM_VK
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=""}
+C {devices/lab_pin.sym} 3260 -830 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3200 -780 0 0 {name=l221 sig_type=std_logic lab=vrd}
+C {devices/lab_pin.sym} 3260 -730 0 1 {name=l222 sig_type=std_logic lab=vsv}
+C {devices/lab_pin.sym} 3300 -780 0 1 {name=l223 sig_type=std_logic lab=VSS}

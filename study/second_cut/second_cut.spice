@@ -32,6 +32,7 @@ XM_VT sva vrd VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.5 nf=1 m=1
 XM_VC vda vda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 m=1
 XM_VD vsv vda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 nf=1 m=1
 XC_V vsv VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+XM_VK VDD vrd vsv VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1 m=1
 XM_TT1 n1p vsv VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 m=1
 XM_TT2 n1n vsv VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 m=1
 * output stage
