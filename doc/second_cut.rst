@@ -6,12 +6,12 @@ This note describes the second cut of the SAR ADC driver (fdda) and the study th
 Design
 ------
 
-The block is a two-stage Miller-compensated FDDA in unity gain, with 72 devices.
+The block is a two-stage Miller-compensated FDDA in unity gain, with 73 devices.
 
 - First stage. The input pair (XM_IN1, XM_IN2) and the feedback pair (XM_FB1, XM_FB2) each have a 30 uA tail per device and a res_xhigh_po degeneration resistor, as in the first cut. The feedback pair's tails (XM_TAIL3, XM_TAIL4) are cascoded by XM_CS3 and XM_CS4, whose gate vcn comes from the diode XM_CN. The PMOS loads XM_LD1 and XM_LD2 sit on vbp.
 - VCM is 2.0 V. The cascodes need the extra 0.15 V at full scale, where the low-side feedback source sits near 0.45 V.
 - Node-1 hold. XR_H1 and XR_H2 (580 kOhm each, bypassed by XC_H1 and XC_H2) give the midpoint m of node 1. XM_HB draws 2.8 uA through them, so that m sits 0.8 V below node 1's common mode, and m drives the gates of the slices XM_TR1 and XM_TR2 (4/20). The slices pull node 1's common mode back wherever it moves.
-- Output-current servo. XM_RF is a PMOS diode at the output device's current density, fed from IBIAS through XR_RR and XM_RB, so that vref sits where m should be. The PMOS pair XM_VA and XM_VB compares m with vref and integrates the difference on XC_V into vsv, which drives the trims XM_TT1 and XM_TT2 (1/20) into node 1. The output devices therefore carry a current set by XM_RF at every corner, and not by the difference of the tails' and loads' currents.
+- Output-current servo. XM_RF is a PMOS diode at the output device's current density, fed from IBIAS through XR_RR and XM_RB, so that vref sits where m should be. The PMOS pair XM_VA and XM_VB compares m with vref and integrates the difference on XC_V into vsv, which drives the trims XM_TT1 and XM_TT2 (1/20) into node 1. The output devices therefore carry a current set by XM_RF at every corner, and not by the difference of the tails' and loads' currents. XM_VK, a weak NMOS from VDD with its gate on vrd, stops vsv about 1 V below its working level, so that the servo cannot wind far while the loads come up after IBIAS at power-up.
 - Output stage. XM_OUT1 and XM_OUT2 (40/0.5) drive the outputs, and the sinks XM_SK1 and XM_SK2 (80/2) sit on vsk. The diode XM_SKD on vsk is fed by the replicas XM_RP1 and XM_RP2, a tenth of an output device each with its gate on node 1. A move of node 1's common mode moves the output devices and the sinks together and leaves the output common mode alone. XC_C1 and XC_C2 (16 um square, 0.52 pF) with XR_Z1 and XR_Z2 compensate each side. The capacitor is above the plan's 0.35 to 0.5 pF. It leaves 56 degrees at ff_cold on the schematic, where 14 um square gave about 52 degrees in exploratory runs that the project does not keep.
 - Common-mode feedback. The outputs are sensed into CMS through XR_S1 and XR_S2 as before. Their bypass capacitors XC_S1 and XC_S2 are 10 um square, twice the first cut's side, and give the common-mode loop its lead. With 5 um square the extracted block had 49.7 degrees at ff_cold, in a sign-off run of commit a527b7b that we stopped once its cmfb figures were in. The proportional path XM_CA and XM_CB (10 uA tails) drives the mirror XM_CE, XM_CD into vsk, and XM_CK takes the mirror's standing current out again. The integrator XM_IA to XM_ID charges XC_I into vint, which sets the small current of XM_CI into vsk. XM_CL limits that current, so that the integrator cannot wind up far during power-up.
 - Start-up. XM_SN watches vsk. When the output devices and their replicas are off, vsk falls, su rises, and XM_SW1 and XM_SW2 tie node 1 to the feedback pair's sources until the outputs come up.
@@ -45,34 +45,29 @@ The study
 - sink_cmfb_1v85: the second cut at the first cut's VCM.
 - second_cut: the chosen cut, at 2.0 V.
 
-Each figure is the worst over the corners, and over zero and plus and minus 1 V input where the bench runs all three. The table comes from the ``make study`` run of commit 39960d6. The settle errors are against the specification's 244 uV, the inner loop against 0 dB and both margins against 55 degrees.
+Each figure is the worst over the corners, and over zero and plus and minus 1 V input where the bench runs all three. The table comes from the ``make study`` run of commit STUDYCOMMIT. The settle errors are against the specification's 244 uV, the inner loop against 0 dB and both margins against 55 degrees.
 
 ====================  ==========  ==========  ==================  ==============  ===========  ============  ===========  ============  =============  ============
 Candidate             VCM (V)     CM margin   Inner loop (dB)     Margin (deg)    Supply at    CM error      Settle tt    Settle        Settle         Power-up
                                   (deg)                                           tt (uA)      (mV)          (uV)         ss_hot (uV)   ff_cold (uV)   (mV)
 ====================  ==========  ==========  ==================  ==============  ===========  ============  ===========  ============  =============  ============
 first_cut             1.85        3.4         37.2                59.0            344.3        7.4           1.84e6       1.08e5        2.00e6         7.8
-sink_cmfb             1.85        no value    no value            53.6            381.5        5.8           1.72e5       9,233         19,430         102.4
+sink_cmfb             1.85        8.3         6.5                 53.6            381.5        5.8           1.72e5       9,233         19,430         102.4
 cascoded_first_cut    2.00        7.1         22.9                51.2            359.0        7.3           1.62e6       15,400        617,500        7.5
-sink_cmfb_1v85        1.85        55.0        10.5                55.5            343.7        5.1           no value     1,828         9,216          5.8
-second_cut            2.00        71.3        -5.2                56.3            338.7        4.3           408          713           457            -14.8
+sink_cmfb_1v85        1.85        55.0        10.5                55.5            343.6        5.1           1,880        1,827         9,216          6.0
+second_cut            2.00        71.3        -5.2                56.3            338.7        4.3           408          713           457            3.6
 ====================  ==========  ==========  ==================  ==============  ===========  ============  ===========  ============  =============  ============
 
-Two cells have no value, and we give the reason rather than a figure:
-
-- sink_cmfb, cmfb bench at ff_cold: the held block's operating point is not the unity-gain state at one of the inputs, so the bench voids the inner loop, and signoff voids the run.
-- sink_cmfb_1v85, settle bench at tt: ngspice stopped at the first time step ("timestep too small"). The testbench's nodesets are set for 2.0 V.
-
-The settle and cmfb testbenches now set nodesets on the second cut's inner nodes, which the older candidates lack. The study therefore runs a copy of each testbench with those nodesets left out for the nets a candidate does not have (``nil_settle/study.py``, tested in ``tests/test_study.py``).
+The settle and cmfb testbenches now set nodesets on the second cut's inner nodes, which the older candidates lack. The study therefore runs a copy of each testbench in which the nodesets on nets that a candidate does not have are left out, and reads of those nets in the control code read 0 (``nil_settle/study.py``, tested in ``tests/test_study.py``).
 
 Why the second cut
 ------------------
 
 - The first cut's inner common-mode loop, with the CMFB held at its DC point, has a gain of 37 dB at full scale. Its cause is the output conductance of the feedback tails. The output common mode moves the feedback pair's sources, the tails draw more current from node 1, and the output devices drive the outputs further.
-- Cascoding those tails alone (cascoded_first_cut) leaves 23 dB, because node 1 still drives the output devices without any check. Moving the CMFB to the sinks, with replicas that make the sinks follow the output devices, cuts that path. Without cascodes (sink_cmfb) the inner loop still reaches 3.6 dB at full scale, and the common-mode margin falls to 24.5 degrees at tt and 45.1 degrees at ss_hot (the study's cmfb log of that candidate).
+- Cascoding those tails alone (cascoded_first_cut) leaves 23 dB, because node 1 still drives the output devices without any check. Moving the CMFB to the sinks, with replicas that make the sinks follow the output devices, cuts that path. Without cascodes (sink_cmfb) the inner loop still reaches 6.5 dB, and the common-mode margin falls to 8.3 degrees at ff_cold.
 - With both, the second cut at 1.85 V still reaches 10 dB of inner loop, because the cascodes run out of headroom at full scale. At 2.0 V the inner loop stays at -5.2 dB or less at every corner, and both margins hold.
 - The resistive node-1 hold alone sets node 1's level from the difference of the tails' and loads' currents, through the slices' small transconductance. In exploratory runs on the schematic, which the project does not keep, a 15 percent change of the hold's bias current halved the output stage's current. The servo sets it from XM_RF instead: the supply current is 339 uA at tt, 359 uA at ss_hot and 322 uA at ff_cold on the schematic.
-- The second cut comes up from power-up within 20 mV at every corner on the schematic. On the extracted block it still misses at tt and ff_cold, which "Design review: findings and coverage" gives with the other extracted figures.
+- The second cut comes up from power-up within 20 mV at every corner, on the schematic and on the extracted block. Without the clamp XM_VK the servo wound down to 0 V while the loads lagged the tails, and the extracted block was still 34 mV and 44 mV off at 8 us at tt and ff_cold.
 
 The settling row is not met on the schematic at any corner. In a traced settle run at tt on the schematic, outside the study, the output common mode dipped by about 20 mV after the slewing edge and recovered at the CMFB's speed. At full scale that recovery reaches the differential output through the finite loop gain, which is 53 dB at tt. In exploratory runs on the schematic (not kept in the project), a stronger proportional path, a mirror of 4 to 1 into vsk, settled at all three corners, but the common-mode margin then fell to 42 degrees and the power-up error rose to 715 mV at ff_cold. We name that attempt here, and the row stays open.
 

@@ -107,20 +107,25 @@ def netlist_nets(netlist_text):
     return nets
 
 
-def fit_nodesets(deck_text, nets):
-    """The deck with its nodesets on block nets that the candidate lacks left out.
+def fit_deck(deck_text, nets):
+    """The deck with what it asks of block nets that the candidate lacks left out.
 
-    The benches steer the second cut's inner nodes by name, and a nodeset on a
-    net that a candidate does not have stops ngspice.
+    The benches steer the second cut's inner nodes by name. A nodeset on a net
+    that a candidate does not have stops ngspice, so it is dropped, and a value
+    read from such a net in the control code reads 0 instead.
     """
+    def absent(node):
+        match = re.fullmatch(r"xdut[0-9]*\.(\S+)", node.lower())
+        return bool(match) and match.group(1) not in nets
+
     lines = []
     for line in deck_text.splitlines():
         if not line.lower().startswith(".nodeset"):
-            lines.append(line)
+            lines.append(re.sub(r"v\((xdut[0-9]*\.[^)]*)\)", lambda match: "0" if absent(match.group(1)) else match.group(0),
+                                line, flags=re.IGNORECASE))
             continue
         terms = re.findall(r"v\(([^)]*)\)\s*=\s*(\{[^}]*\}|\S+)", line, flags=re.IGNORECASE)
-        kept = [f"v({node})={value}" for node, value in terms
-                if not node.lower().startswith("xdut.") or node.lower().split(".", 1)[1] in nets]
+        kept = [f"v({node})={value}" for node, value in terms if not absent(node)]
         if kept:
             lines.append(".nodeset " + " ".join(kept))
     return "\n".join(lines) + "\n"
@@ -239,7 +244,7 @@ def study_candidate(candidate, output):
         except OSError as error:
             raise StudyError(f"cannot read the {bench} deck {deck}: {error}") from error
         decks[bench] = folder / f"{bench}.spice"
-        decks[bench].write_text(fit_nodesets(text, nets))
+        decks[bench].write_text(fit_deck(text, nets))
     config = folder / "study.toml"
     config.write_text(configuration(candidate, decks=decks))
 

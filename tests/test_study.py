@@ -227,7 +227,7 @@ def test_netlist_nets_are_the_instances_terminals():
 def test_nodesets_on_absent_block_nets_are_left_out():
     deck = ("* bench\n.nodeset v(outp)={vcm} v(xdut.n1p)={vdd-1.1} v(xdut.vsk)=0.95\n"
             ".nodeset v(xdut.vint)={vdd-1.55}\nop\n")
-    fitted = study.fit_nodesets(deck, {"n1p", "outp"})
+    fitted = study.fit_deck(deck, {"n1p", "outp"})
     assert ".nodeset v(outp)={vcm} v(xdut.n1p)={vdd-1.1}\n" in fitted
     assert "vsk" not in fitted
     assert "vint" not in fitted
@@ -236,4 +236,12 @@ def test_nodesets_on_absent_block_nets_are_left_out():
 
 def test_nodesets_on_present_nets_are_kept_whole():
     deck = ".nodeset v(xdut.m)={vdd-1.95} v(xdut.vsk)=0.95\n"
-    assert study.fit_nodesets(deck, {"m", "vsk"}) == deck
+    assert study.fit_deck(deck, {"m", "vsk"}) == deck
+
+
+def test_reads_of_absent_block_nets_become_zero():
+    deck = "let m_zero = v(xdut.m)\nlet n1p_zero = v(xdut.n1p)\n.nodeset v(xdut2.m)=1 v(xdut2.n1p)=2\n"
+    fitted = study.fit_deck(deck, {"n1p"})
+    assert ".nodeset v(xdut2.n1p)=2\n" in fitted
+    assert "let m_zero = 0\n" in fitted
+    assert "let n1p_zero = v(xdut.n1p)\n" in fitted
