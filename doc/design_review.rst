@@ -146,17 +146,17 @@ These rows follow the findings of the plan's review of the second cut (the plan'
      - The node-1 slice alone takes the offset row out of reach.
      - serious
      - The slices are 4/20, long and narrow, and their gates sit on the sense midpoint m behind a common shift of 0.8 V. The shift is the hold current of XM_HB through the sense resistors, not a device, and the output-current servo sets node 1's level, so that the shift's own accuracy does not matter.
-     - ``make study`` (sensitivity deck, run of 39960d6): the slices' share is 0.33 mV and the whole hold's, with the servo trims and the sense resistors, is 0.41 mV, within 0.5 mV. The offset row stays on fdda:spec:offset for the first stage.
+     - ``make study`` (sensitivity deck, run of c7d7357): the slices' share is 0.33 mV and the whole hold's, with the servo trims and the sense resistors, is 0.41 mV, within 0.5 mV. The offset row stays on fdda:spec:offset for the first stage.
    * - S2
      - The second cut and the offset changes together break the current row.
      - serious
      - The IBIAS diode is the device the tails copy, the start-up sense runs at 0.6 uA, and there is no separate tail-bias branch. The current by branch is in the second cut's note.
-     - Binding row supply_current: 338.7 uA at tt on the schematic (``make study``, run of 39960d6) and 338.4 uA on the extracted block (the sign-off run of aad13ae), within 380 uA.
+     - Binding row supply_current: 338.7 uA at tt on the schematic (``make study``, run of c7d7357) and 338.4 uA on the extracted block (the sign-off run of 7ac9e53), within 380 uA.
    * - S3
      - The yield row fails on the gain mismatch of the two pairs.
      - serious
      - Not fixed in this cut: XR_DI and XR_DF are still res_xhigh_po_1p41. The offset bench now prints gain_err_mv, half the difference of the errors at plus and minus 1 V.
-     - offset.gain_err_mv at every corner (5.97 mV at tt, 4.73 at ss_hot and 6.27 at ff_cold, nominal, in the sign-off run of aad13ae). The resistors and the tool's budget group are the offset issue's work, and its runs will cover this row. The yield row stays on fdda:spec:low_voltage_yield.
+     - offset.gain_err_mv at every corner (5.97 mV at tt, 4.73 at ss_hot and 6.27 at ff_cold, nominal, in the sign-off run of 7ac9e53). The resistors and the tool's budget group are the offset issue's work, and its runs will cover this row. The yield row stays on fdda:spec:low_voltage_yield.
    * - S4
      - At the crossing of slow transistors with low passives, both margins fall below 55 degrees.
      - serious
@@ -176,7 +176,7 @@ Minor findings of the second review:
    * - Schematic netlists carry no junction areas, so schematic margins are optimistic.
      - minor
      - Only the extracted figures judge a row. The study's table is on the schematic and says so.
-     - The common-mode margin at ff_cold is 71.3 degrees on the schematic (``make study``, run of 39960d6) and 66.2 degrees extracted in the sign-off run of aad13ae.
+     - The common-mode margin at ff_cold is 71.3 degrees on the schematic (``make study``, run of c7d7357) and 66.2 degrees extracted in the sign-off run of 7ac9e53.
    * - The margin against the outputs-at-zero latch is only the slice's share of node 1's current.
      - minor
      - The start-up sense now watches vsk, which falls when the output devices and their replicas are off, whatever the share.
@@ -184,11 +184,11 @@ Minor findings of the second review:
    * - Output common mode spreads under mismatch.
      - minor
      - The cm_error row is judged at typical, and the spread is reported.
-     - offset.vocm_err_mv over the 40 samples of the sign-off run of aad13ae at tt: -14.1 to 18.2 mV, a sigma of 5.6 mV, against 0.67 mV without mismatch.
+     - offset.vocm_err_mv over the 40 samples of the sign-off run of 7ac9e53 at tt: -13.5 to 17.0 mV, a sigma of 7.0 mV, against 0.67 mV without mismatch.
    * - The power-up bench drove IBIAS from the start.
      - minor
      - IBIAS now stays at 0 through the first microsecond and ramps to 10 uA over the second.
-     - ``xschem/tb_powerup.sch``, every corner in the sign-off run of aad13ae (below).
+     - ``xschem/tb_powerup.sch``, every corner in the sign-off run of 7ac9e53 (below).
    * - The loads have about 480 mV of headroom at ss_hot, not over 1 V.
      - minor
      - The loads are not degenerated in this cut. The headroom figure covers the tails, the cascodes and the pair devices, not the loads.
@@ -197,33 +197,33 @@ Minor findings of the second review:
 Sign-off run of the second cut
 ------------------------------
 
-The sign-off run of aad13ae is ``signoff run signoff/fdda.toml`` in the working folder, on views built from that commit with ``make all``. Its spec check took 894 s on 8 cores. DRC, LVS with device sizes, extraction, the lock and the planted fault passed, and the layout's bounding box is 62,700 um2. The verdict, with the pending rows below, is SIGNOFF OPEN.
+The sign-off run of 7ac9e53 is ``signoff run signoff/fdda.toml`` in the working folder, on views built from that commit with ``make all``. Its spec check took 1,323 s on 8 cores, shared with a ``make study`` run. DRC, LVS with device sizes, extraction, the lock and the planted fault passed, and the layout's bounding box is 64,633 um2. The verdict, with the pending rows below, is SIGNOFF OPEN.
 
 Nominal figures on the extracted block:
 
 ============================  ==========  ==========  ==========
 Figure                        tt          ss_hot      ff_cold
 ============================  ==========  ==========  ==========
-settle.error_uv               1,146       837         623
+settle.error_uv               1,177       853         624
 settle.settled                0           0           0
-settle.sr_fall_vus            35.1        26.9        46.1
-offset.vocm_err_mv            0.67        3.91        -0.59
+settle.sr_fall_vus            34.9        26.9        46.1
+offset.vocm_err_mv            0.67        3.90        -0.59
 offset.idd_ua                 338.4       354.4       325.9
 offset.isink_ua               65.8        73.1        59.9
 offset.sat_margin_mv          54.0        9.7         90.7
 offset.gain_err_mv            5.97        4.73        6.27
 loop.pm_deg                   63.7        66.5        57.7
 loop.ugf_mhz                  8.4         6.5         10.9
-cmfb.pm_deg                   73.6        79.2        66.2
+cmfb.pm_deg                   73.5        79.1        66.1
 cmfb.ugf_mhz                  3.9         2.8         5.2
-cmfb.inner_db                 -12.8       -12.8       -9.2
-powerup.cm_err_mv             -34.3       -9.0        -44.1
+cmfb.inner_db                 -12.9       -12.8       -9.3
+powerup.cm_err_mv             -14.3       -9.6        -7.6
 ============================  ==========  ==========  ==========
 
-- Met on the extracted block at every corner: the common-mode margin (66.2 degrees worst), the differential margin (57.7 degrees worst), the supply current (338.4 uA at tt), the output common-mode error and the own stretch rows headroom and inner_loop.
-- The offset row: all 40 samples gave values and none latched. The mean is 0.93 mV and the sigma 3.09 mV, so mean plus three sigma is 10.2 mV against 6 mV.
-- The yield row: all 40 samples at ss_hot gave values, and none settled. 23 ended more than 8 mV off the input, which is the gain mismatch of S3, and the other 17 missed 244 uV with errors from 560 uV.
-- Power-up misses at tt and ff_cold. At ff_cold the common mode rings through the CMFB's integrator after the start-up phase and is 44 mV low at 8 us. On the schematic the same bench meets the row at every corner (-14.8 mV worst, ``make study``, run of 39960d6). Exploratory runs on the extracted block with other integrator, limiter, servo and start-up sizes moved the worst corner between 41 mV and 329 mV without meeting the row, and we did not keep them.
+- Met on the extracted block at every corner: the common-mode margin (66.1 degrees worst), the differential margin (57.7 degrees worst), the supply current (338.4 uA at tt), the output common-mode error, power-up (-14.3 mV worst) and the own stretch rows headroom and inner_loop.
+- The offset row: all 40 samples gave values and none latched. The mean is -0.17 mV and the sigma 3.35 mV, so mean minus three sigma is -10.2 mV against 6 mV.
+- The yield row: all 40 samples at ss_hot gave values, and none settled. 25 ended more than 8 mV off the input, which is the gain mismatch of S3, and the other 15 missed 244 uV with errors from 507 uV.
+- Power-up: the sign-off run of aad13ae, the same block without the clamp XM_VK on the servo, missed at tt (-34.3 mV) and ff_cold (-44.1 mV). There the servo wound down to 0 V while the loads lagged the tails, and its slow return kept the start-up sense on until after 8 us.
 
 Run 1
 -----

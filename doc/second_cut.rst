@@ -45,7 +45,7 @@ The study
 - sink_cmfb_1v85: the second cut at the first cut's VCM.
 - second_cut: the chosen cut, at 2.0 V.
 
-Each figure is the worst over the corners, and over zero and plus and minus 1 V input where the bench runs all three. The table comes from the ``make study`` run of commit STUDYCOMMIT. The settle errors are against the specification's 244 uV, the inner loop against 0 dB and both margins against 55 degrees.
+Each figure is the worst over the corners, and over zero and plus and minus 1 V input where the bench runs all three. The table comes from the ``make study`` run of commit c7d7357. The settle errors are against the specification's 244 uV, the inner loop against 0 dB and both margins against 55 degrees.
 
 ====================  ==========  ==========  ==================  ==============  ===========  ============  ===========  ============  =============  ============
 Candidate             VCM (V)     CM margin   Inner loop (dB)     Margin (deg)    Supply at    CM error      Settle tt    Settle        Settle         Power-up
