@@ -249,10 +249,8 @@ def study_candidate(candidate, output):
     config.write_text(configuration(candidate, decks=decks))
 
     values = []
-    logs = {}
     for bench in BENCHES:
         runs, log = simulate(config, bench, candidate)
-        logs[bench] = log
         (folder / f"{bench}.log").write_text(log)
         values += read_values(runs / "values.csv")
 
@@ -404,7 +402,7 @@ def main(argv=None):
         return 2
 
     try:
-        chosen = candidates(arguments.candidates)
+        found = candidates(arguments.candidates)
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
         return 2
@@ -412,12 +410,12 @@ def main(argv=None):
     output.mkdir(parents=True, exist_ok=True)
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            results = list(pool.map(lambda candidate: study_candidate(candidate, output), chosen))
+            results = list(pool.map(lambda candidate: study_candidate(candidate, output), found))
     except StudyError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
 
-    chosen_one = next(candidate for candidate in chosen if candidate.chosen)
+    chosen_one = next(candidate for candidate in found if candidate.chosen)
     try:
         figures = run_chosen(chosen_one, output)
     except StudyError as error:
