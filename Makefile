@@ -7,6 +7,7 @@ SIZES := designs/fdda_sizes.json
 WRITER := python3 -m nil_settle.writer
 WRITER_SOURCE := nil_settle/writer.py
 BENCHES := settle offset loop cmfb powerup
+LONG_BENCHES := settle_long loop_long cmfb_long powerup_long
 
 # Our instance names already begin with X, so the kit's spiceprefix is turned
 # off. With it, XM_IN1 would be netlisted as XXM_IN1. build/fdda comes first in
@@ -21,15 +22,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/sky130A.magicrc
 TABLE_SOURCES := nil_settle/tables.py nil_settle/mismatch.py nil_settle/kit.py
 PLOTS := doc/gmid_nfet_g5v0d10v5.png doc/gmid_pfet_g5v0d10v5.png
 
-.PHONY: all netlists layout tables plots pair study test clean
+.PHONY: all netlists layout wiring tables plots pair study benches-check test clean
 .DELETE_ON_ERROR:
-.SECONDARY: $(BENCHES:%=build/benches/%.sch)
+.SECONDARY: $(BENCHES:%=build/benches/%.sch) $(LONG_BENCHES:%=build/benches/%.sch)
 
-all: netlists layout
+all: netlists layout wiring
 
-netlists: build/fdda/fdda.spice $(BENCHES:%=build/benches/%.spice)
+netlists: build/fdda/fdda.spice $(BENCHES:%=build/benches/%.spice) $(LONG_BENCHES:%=build/benches/%.spice)
 
 layout: build/fdda/fdda.gds
+
+wiring: build/pex/fdda.spice
 
 tables: build/tables/checks.json
 
@@ -38,6 +41,9 @@ plots: $(PLOTS)
 pair: build/pair/report.json
 
 study: build/study/study.json
+
+benches-check: netlists wiring
+	python3 -m nil_settle.benches --jobs 3
 
 test:
 	python3 -m pytest -q
@@ -86,6 +92,19 @@ build/fdda/fdda.gds: $(sort layout/fdda.tcl $(wildcard layout/*.tcl)) $(SIZES)
 	$(MAGIC) layout/fdda.tcl < /dev/null
 	test -s $@
 
+# WIRING
+# signoff extracts the layout with wire resistance. Its substrate and p-taps
+# come out as one mesh of about 93,000 resistors on VSS, on which an operating
+# point takes minutes and lands on a latched state, so we join the pieces of
+# VSS and keep every other resistor. The configuration names the result as the
+# block's extraction, and the -D below takes that name away for Magic's own run.
+build/extracted/fdda.spice: build/fdda/fdda.gds build/fdda/fdda.spice signoff/fdda.toml
+	signoff extract signoff/fdda.toml fdda -D wiring= --out build/pex/extract
+	test -s $@
+
+build/pex/fdda.spice: build/extracted/fdda.spice nil_settle/extraction.py
+	python3 -m nil_settle.extraction join $< $@ --net VSS
+
 # TABLES
 # The command runs every sweep and mismatch deck, each in its own folder on
 # one ngspice thread, as many at once as there are cores.
@@ -103,5 +122,5 @@ build/pair/report.json: build/tables/checks.json nil_settle/pair.py designs/fdda
 # Every candidate of study/second_cut runs the project's benches on its
 # schematic netlist at its own VCM. Outside CI: it takes about five minutes.
 STUDY_SOURCES := $(wildcard study/second_cut/*) nil_settle/study.py
-build/study/study.json: $(STUDY_SOURCES) $(BENCHES:%=build/benches/%.spice) signoff/fdda.limits.toml
+build/study/study.json: $(STUDY_SOURCES) $(LONG_BENCHES:%=build/benches/%.spice) signoff/fdda.limits.toml
 	python3 -m nil_settle.study --output $(@D)

@@ -15,12 +15,13 @@ from nil_settle import kit
 STUDY = Path("study/second_cut")
 PORTS = "VDD VSS INP INN FBP FBN OUTP OUTN VCM CMS CMX IBIAS"
 
-# The project's benches, and the study's own supply deck
+# The long forms of the project's benches, with which the study's table was
+# made, and the study's own supply deck
 BENCHES = {
-    "cmfb": "build/benches/cmfb.spice",
-    "loop": "build/benches/loop.spice",
-    "settle": "build/benches/settle.spice",
-    "powerup": "build/benches/powerup.spice",
+    "cmfb": "build/benches/cmfb_long.spice",
+    "loop": "build/benches/loop_long.spice",
+    "settle": "build/benches/settle_long.spice",
+    "powerup": "build/benches/powerup_long.spice",
     "supply": str(STUDY / "supply.sp"),
 }
 

@@ -170,12 +170,14 @@ foreach input 0 1 -1
   end
 
   * LOOP GAIN
+  * Twenty points a decade read the margin within 0.01 degree of fifty, on the
+  * extracted block at tt, in half the time.
   * Each feedback wire holds a voltage probe (first run) and a current probe into
   * the FB pin (second run), combined after Tian. Voltages and probe currents are
   * taken on the FB side, with the current flowing from FB to the output. The FB
   * gates load the outputs with their capacitance, so that voltage injection alone
   * reads the margin high.
-  ac dec 50 1 1g
+  ac dec 20 1 1g
   let v_voltage = v(fbp) - v(fbn)
   let i_voltage = i(vprobep) - i(vproben)
   set voltage_run = $curplot
@@ -183,7 +185,7 @@ foreach input 0 1 -1
   alter vproben acmag=0
   alter iprobep acmag=0.5
   alter iproben acmag=0.5
-  ac dec 50 1 1g
+  ac dec 20 1 1g
   let v1 = \{$voltage_run\}.v_voltage
   let i1 = \{$voltage_run\}.i_voltage
   let v2 = v(fbp) - v(fbn)

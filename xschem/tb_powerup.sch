@@ -79,7 +79,9 @@ C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false va
 * review of the plan, case 1). The outputs must reach VCM and stay there.
 * IBIAS comes last. It stays at 0 through the first ramp and rises to its full
 * value over a second one.
-tran 1n $&t_end uic
+* The maximum step is 10 ns. Against 1 ns it moved the error on the extracted block
+* at tt by 0.1 mV and took a seventh of the time.
+tran 1n $&t_end 0 10n uic
 let cm_error = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let differential = 1000 * (v(outp) - v(outn))
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {SETTLING BENCH} 0 -520 0 0 0.6 0.6 {}
-T {unity gain, 2 pF per side, 2 Vpp differential steps in both directions} 0 -470 0 0 0.3 0.3 {}
+T {unity gain, 2 pF per side, 2 Vpp differential steps in both directions, each from a full-scale operating point} 0 -470 0 0 0.3 0.3 {}
 T {INPUTS} 0 -140 0 0 0.4 0.4 {}
 T {SUPPLY, BIAS AND COMMON MODE} 0 -400 0 0 0.4 0.4 {}
 T {LOADS} 1440 -180 0 0 0.4 0.4 {}
@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 200 -200 0 1 {name=l4 sig_type=std_logic lab=IBIAS}
 C {devices/vsource.sym} 360 -250 0 0 {name=VVCM value=\{vcm\}}
 C {devices/lab_pin.sym} 360 -300 0 1 {name=l5 sig_type=std_logic lab=VCM}
 C {devices/gnd.sym} 360 -200 0 0 {name=l6 lab=GND}
-C {devices/vsource.sym} 40 0 0 0 {name=VINP value="PWL(0 \{vcm\} 10n \{vcm\} 60n \{vcm-0.5\} \{t_rise\} \{vcm-0.5\} \{t_rise+edge\} \{vcm+0.5\} \{t_fall\} \{vcm+0.5\} \{t_fall+edge\} \{vcm-0.5\})"}
+C {devices/vsource.sym} 40 0 0 0 {name=VINP value="PWL(0 \{vcm+start/2\} \{t_step\} \{vcm+start/2\} \{t_step+edge\} \{vcm+final/2\})"}
 C {devices/lab_pin.sym} 40 -50 0 1 {name=l7 sig_type=std_logic lab=INP}
 C {devices/gnd.sym} 40 50 0 0 {name=l8 lab=GND}
-C {devices/vsource.sym} 40 160 0 0 {name=VINN value="PWL(0 \{vcm\} 10n \{vcm\} 60n \{vcm+0.5\} \{t_rise\} \{vcm+0.5\} \{t_rise+edge\} \{vcm-0.5\} \{t_fall\} \{vcm-0.5\} \{t_fall+edge\} \{vcm+0.5\})"}
+C {devices/vsource.sym} 40 160 0 0 {name=VINN value="PWL(0 \{vcm-start/2\} \{t_step\} \{vcm-start/2\} \{t_step+edge\} \{vcm-final/2\})"}
 C {devices/lab_pin.sym} 40 110 0 1 {name=l9 sig_type=std_logic lab=INN}
 C {devices/gnd.sym} 40 210 0 0 {name=l10 lab=GND}
 C {fdda.sym} 1160 0 0 0 {name=xdut}
@@ -69,20 +69,20 @@ C {devices/gnd.sym} 1480 -10 0 0 {name=l24 lab=GND}
 C {devices/capa.sym} 1620 -60 0 0 {name=CLOADN m=1 value=2p}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 1620 -10 0 0 {name=l26 lab=GND}
-C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 window=153.8n edge=0.5n
-.param t_rise=\{10*window\} t_fall=\{20*window\} t_end=\{30*window\}
-.csparam window=\{window\} t_rise=\{t_rise\} t_fall=\{t_fall\} t_end=\{t_end\}
+C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 window=153.8n edge=0.5n t_step=5n t_end=\{t_step+2*window\}
+.param start=0 final=0
+.param n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\} m_start=\{vdd-1.95\} vsv_start=\{vdd-1.85\}
+.param vint_start=\{vdd-1.55\} vsk_start=0.95
+.csparam t_step=\{t_step\} t_window=\{t_step+window\} t_end=\{t_end\}
 .option reltol=1e-5 vntol=1e-8
 
 * STARTING GUESS
-* The block can latch with its outputs at a rail, so the first operating point is steered
-* to the zero-input state. The block's loop and bias nodes get the offset bench's nodesets.
-* Without them, Newton can miss the node-1 servo and fall back on gmin stepping, which at
-* ss_hot left some samples with their outputs below ground and the transient stopped at
-* its first step.
-.nodeset v(outp)=\{vcm\} v(outn)=\{vcm\} v(cms)=\{vcm\}
-.nodeset v(xdut.n1p)=\{vdd-1.1\} v(xdut.n1n)=\{vdd-1.1\} v(xdut.m)=\{vdd-1.95\}
-.nodeset v(xdut.vsv)=\{vdd-1.85\} v(xdut.vint)=\{vdd-1.55\} v(xdut.vsk)=0.95
+* The block can latch with its outputs at a rail, so every operating point is steered to
+* the state in which the outputs follow the input. The loop and bias nodes get the offset
+* bench's nodesets, and the full-scale points start from the loop nodes of the zero point.
+.nodeset v(outp)=\{vcm+start/2\} v(outn)=\{vcm-start/2\} v(cms)=\{vcm\}
+.nodeset v(xdut.n1p)=\{n1p_start\} v(xdut.n1n)=\{n1n_start\} v(xdut.m)=\{m_start\}
+.nodeset v(xdut.vsv)=\{vsv_start\} v(xdut.vint)=\{vint_start\} v(xdut.vsk)=\{vsk_start\}
 .nodeset v(xdut.vbp)=\{vdd-1.55\} v(xdut.vcn)=1.4 v(xdut.vref)=\{vdd-1.95\} v(xdut.vrd)=\{vdd-1.1\}
 .nodeset v(xdut.su)=0.04
 
@@ -91,99 +91,117 @@ C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false va
 .option rshunt=1e12
 
 .control
-* The inputs leave zero at 10 ns and reach -1 V by 60 ns, so the run starts from the
-* zero-input operating point. The maximum step is 0.1 ns throughout the run.
-tran 0.1n $&t_end 0 0.1n
-let dev = v(outp) - v(outn) - v(inp) + v(inn)
-let t_rise_window = t_rise + window
-let t_fall_window = t_fall + window
+set num_threads=1
 
-* ERROR AGAINST THE FINAL VALUE
-* We measure the output less the input, which holds still after each edge. Its values are
-* small, so the seven digits that meas keeps resolve far below a microvolt.
-meas tran dev_rise_window find dev at=$&t_rise_window
-meas tran dev_rise_final find dev at=$&t_fall
-meas tran dev_fall_window find dev at=$&t_fall_window
-meas tran dev_fall_final find dev at=$&t_end
-let error_rise = abs(dev_rise_window - dev_rise_final)
-let error_fall = abs(dev_fall_window - dev_fall_final)
-let error_uv = 1e6 * error_rise
-if error_fall gt error_rise
-  let error_uv = 1e6 * error_fall
+* ZERO INPUT
+op
+set loop_nodes = ( n1p n1n m vsv vint vsk )
+foreach node $loop_nodes
+  let zero = v(xdut.$node)
+  set \{$node\}_zero = $&zero
 end
 
-* FINAL VALUE AGAINST THE INPUT
-* A clipped or stuck output is close to its own final value, so we also hold each final
-* value against the applied input (6 mV of offset and 2 mV of gain error).
-let deviation = abs(dev_rise_final)
-if abs(dev_fall_final) gt deviation
-  let deviation = abs(dev_fall_final)
+* BOTH STEPS
+* Each step starts from the operating point at one full scale, and its final value is the
+* operating point at the other, so no step waits for the slow loops to settle. The error
+* is read on the output less the input, which holds still after the edge. The falling
+* output is OUTN on the rising step and OUTP on the falling one.
+set band = 244e-6
+set worst_error = 0
+set worst_deviation = 0
+set slowest = 0
+set slowest_slew = 1e3
+foreach final 1 -1
+  if $final gt 0
+    set start = -1
+    set falling = outn
+  else
+    set start = 1
+    set falling = outp
+  end
+  alterparam n1p_start = $n1p_zero
+  alterparam n1n_start = $n1n_zero
+  alterparam m_start = $m_zero
+  alterparam vsv_start = $vsv_zero
+  alterparam vint_start = $vint_zero
+  alterparam vsk_start = $vsk_zero
+
+  * FINAL VALUE
+  alterparam start = $final
+  alterparam final = $final
+  reset
+  op
+  let dev_final = v(outp) - v(outn) - v(inp) + v(inn)
+  let falling_final = v($falling)
+  set dev_final = $&dev_final
+  set falling_final = $&falling_final
+
+  * STEP
+  * The maximum step is 1 ns. Against 0.1 ns it moved the error on the extracted block
+  * at tt by 0.1 percent and took a third of the time.
+  alterparam start = $start
+  reset
+  tran 0.1n $&t_end 0 1n
+  let dev = v(outp) - v(outn) - v(inp) + v(inn)
+  meas tran dev_window find dev at=$&t_window
+  meas tran falling_start find v($falling) at=$&t_step
+
+  * ERROR AGAINST THE FINAL VALUE
+  let error = abs(dev_window - $dev_final)
+  if error gt $worst_error
+    set worst_error = $&error
+  end
+  let deviation = abs($dev_final)
+  if deviation gt $worst_deviation
+    set worst_deviation = $&deviation
+  end
+
+  * SETTLING TIME
+  * The last sample outside the band, so a step still outside it at the end of the run
+  * reads as the run's length after the edge.
+  let outside = (time gt t_step) * (abs(dev - $dev_final) gt $band)
+  let settle = vecmax(time * outside) - t_step
+  if settle gt $slowest
+    set slowest = $&settle
+  end
+
+  * FALLING SLEW RATE
+  * A crossing is the first sample past its level, within one step. An edge that
+  * does not fall counts as 0 V/us, and both crossings in one step are taken as one step
+  * apart, since a zero interval would void the run.
+  let slew = 0
+  let swing = falling_start - $falling_final
+  if swing gt 0
+    let after = time gt t_step
+    let cross_20 = vecmin(time + 1 - after * (v($falling) lt falling_start - 0.2 * swing))
+    let cross_80 = vecmin(time + 1 - after * (v($falling) lt falling_start - 0.8 * swing))
+    if cross_80 lt t_end
+      let interval = cross_80 - cross_20
+      if interval lt 1e-10
+        let interval = 1e-10
+      end
+      let slew = 0.6e-6 * swing / interval
+    end
+  end
+  if slew lt $slowest_slew
+    set slowest_slew = $&slew
+  end
 end
+
+* FIGURES
+* A clipped or stuck output is close to its own final value, so each final value is also
+* held against the applied input (6 mV of offset and 2 mV of gain error).
+let error_uv = 1e6 * $worst_error
 let settled = 0
-if deviation gt 8m
-  let error_uv = 1e6 * deviation
+if $worst_deviation gt 8m
+  let error_uv = 1e6 * $worst_deviation
 else
   if error_uv le 244
     let settled = 1
   end
 end
-
-* SETTLING TIME
-let band = 244u
-let out_rise = (time gt t_rise) * (time lt t_fall) * (abs(dev - dev_rise_final) gt band)
-let out_fall = (time gt t_fall) * (abs(dev - dev_fall_final) gt band)
-let settle_rise = vecmax(time * out_rise) - t_rise
-let settle_fall = vecmax(time * out_fall) - t_fall
-let t_settle_ns = 0
-if settle_rise gt 0
-  let t_settle_ns = 1e9 * settle_rise
-end
-if 1e9 * settle_fall gt t_settle_ns
-  let t_settle_ns = 1e9 * settle_fall
-end
-
-* FALLING SLEW RATE
-* OUTN falls on the rising step and OUTP on the step back. A crossing is the first sample
-* past its level, which is within the 0.1 ns step. An edge that does not fall from its
-* start to its end counts as 0 V/us. Both crossings in one step are taken as one step
-* apart, since a zero interval would void the run.
-meas tran outn_start find v(outn) at=$&t_rise
-meas tran outn_end find v(outn) at=$&t_fall
-meas tran outp_start find v(outp) at=$&t_fall
-meas tran outp_end find v(outp) at=$&t_end
-let sr_outn = 0
-let swing = outn_start - outn_end
-if swing gt 0
-  let window_rise = (time gt t_rise) * (time lt t_fall)
-  let outn_20 = vecmin(time + 1 - window_rise * (v(outn) lt outn_start - 0.2 * swing))
-  let outn_80 = vecmin(time + 1 - window_rise * (v(outn) lt outn_start - 0.8 * swing))
-  if outn_80 lt t_fall
-    let interval = outn_80 - outn_20
-    if interval lt 1e-10
-      let interval = 1e-10
-    end
-    let sr_outn = 0.6e-6 * swing / interval
-  end
-end
-let sr_outp = 0
-let swing = outp_start - outp_end
-if swing gt 0
-  let window_fall = time gt t_fall
-  let outp_20 = vecmin(time + 1 - window_fall * (v(outp) lt outp_start - 0.2 * swing))
-  let outp_80 = vecmin(time + 1 - window_fall * (v(outp) lt outp_start - 0.8 * swing))
-  if outp_80 lt t_end
-    let interval = outp_80 - outp_20
-    if interval lt 1e-10
-      let interval = 1e-10
-    end
-    let sr_outp = 0.6e-6 * swing / interval
-  end
-end
-let sr_fall_vus = sr_outn
-if sr_outp lt sr_outn
-  let sr_fall_vus = sr_outp
-end
-
+let t_settle_ns = 1e9 * $slowest
+let sr_fall_vus = $slowest_slew
 print error_uv
 print settled
 print t_settle_ns
