@@ -22,7 +22,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/sky130A.magicrc
 TABLE_SOURCES := nil_settle/tables.py nil_settle/mismatch.py nil_settle/kit.py
 PLOTS := doc/gmid_nfet_g5v0d10v5.png doc/gmid_pfet_g5v0d10v5.png
 
-.PHONY: all netlists layout wiring tables plots pair study benches-check test clean
+.PHONY: all netlists layout wiring wiring-places wiring-cost tables plots pair study benches-check test clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(BENCHES:%=build/benches/%.sch) $(LONG_BENCHES:%=build/benches/%.sch)
 
@@ -32,7 +32,7 @@ netlists: build/fdda/fdda.spice $(BENCHES:%=build/benches/%.spice) $(LONG_BENCHE
 
 layout: build/fdda/fdda.gds
 
-wiring: build/pex/fdda.spice
+wiring: build/pex/fdda.spice build/pex/nodesets_xdut.spice build/pex/nodesets_xdut2.spice
 
 tables: build/tables/checks.json
 
@@ -104,6 +104,32 @@ build/extracted/fdda.spice: build/fdda/fdda.gds build/fdda/fdda.spice signoff/fd
 
 build/pex/fdda.spice: build/extracted/fdda.spice nil_settle/extraction.py
 	python3 -m nil_settle.extraction join $< $@ --net VSS
+
+# The benches steer these nets, and a nodeset must reach each of their pieces.
+# With the nodeset on the net alone, a quarter of the offset bench's samples
+# fell into gmin stepping and onto a latched state.
+STEERED := OUTP OUTN CMS n1p n1n m vsv vint vsk vbp vcn vref vrd su
+build/pex/nodesets_%.spice: build/pex/fdda.spice nil_settle/extraction.py
+	python3 -m nil_settle.extraction nodesets $< $@ --instance $* $(STEERED:%=--net %)
+
+# Magic's resistors by net class and by place in the layout, from the
+# resistance file that signoff keeps beside its extraction.
+wiring-places: build/extracted/fdda.spice
+	python3 -m nil_settle.extraction locate $< build/pex/extract/cells/fdda/rc/flat.res.ext build/fdda/fdda.gds
+
+# The benches at tt, and the offset bench's first two samples, on the
+# extraction with resistance and on a copy of the configuration with
+# capacitance only. signoff sim takes no single sample, and exits 1 where a
+# row is missed.
+wiring-cost: netlists wiring
+	sed -e '/^parasitics = /d' -e '/^extracted = /d' signoff/fdda.toml > build/pex/capacitance.toml
+	for wiring in capacitance resistance; do \
+		configuration=$$([ $$wiring = capacitance ] && echo build/pex/capacitance.toml || echo signoff/fdda.toml); \
+		signoff sim $$configuration settle loop cmfb --corner tt --samples 0 -j 1 --out build/pex/$$wiring/nominal; \
+		[ $$? -le 1 ] || exit 2; \
+		signoff sim $$configuration offset --corner tt --samples 2 -j 1 --out build/pex/$$wiring/samples; \
+		[ $$? -le 1 ] || exit 2; \
+	done
 
 # TABLES
 # The command runs every sweep and mismatch deck, each in its own folder on

@@ -124,6 +124,23 @@ def join_pieces(text, nets):
     return "\n".join(kept) + "\n", dropped["R"]
 
 
+# NODESETS
+def nodesets(text, instance, nets):
+    """Nodesets for every piece of the steered nets in one instance of the block.
+
+    A bench steers a net through the parameter NET_start, and its nodeset on the
+    net alone does not reach the pieces that Magic's resistance extraction gives
+    it, where the devices sit.
+    """
+    _, found = elements(text)
+    nodes = {tokens[index] for _, tokens in found for index in element_nodes(tokens)}
+    missing = [net for net in nets if not any(net_of(node) == net for node in nodes)]
+    if missing:
+        raise ExtractionError(f"the netlist has no net {', '.join(missing)}")
+    pieces = sorted(node for node in nodes if "__" in node and net_of(node) in nets)
+    return "".join(f".nodeset v({instance}.{piece})={{{net_of(piece).lower()}_start}}\n" for piece in pieces)
+
+
 # COUNTS
 def resistor_counts(text):
     """Resistors by net, and by the net classes of the extraction note."""
@@ -139,6 +156,92 @@ def resistor_counts(text):
     for net, count in by_net.items():
         by_class[CLASSES.get(net, "other")] += count
     return by_net, by_class
+
+
+# PLACES
+# A resistor is placed at the mean of its ends' coordinates in Magic's
+# resistance file, and counted in the smallest device or ring cell of the
+# layout whose box holds it. A ring's band is the 2 um inside its box.
+RING_BAND_UM = 2.0
+KINDS = {"fdda_xm_": "transistors", "fdda_xc_": "MIM capacitors", "fdda_xr_": "poly resistors"}
+PLACES = ("transistors", "MIM capacitors", "poly resistors", "guard rings",
+          "between devices inside a ring", "outside the rings", "unplaced")
+
+
+def node_places(text):
+    """Coordinates in um of every node of Magic's resistance file, by the piece name of the netlist."""
+    scale, found = None, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        try:
+            if tokens[0] == "scale":
+                scale = float(tokens[3]) / 1e8
+            elif tokens[0] == "rnode":
+                if scale is None:
+                    raise ValueError("an rnode before the scale line")
+                name = tokens[1].strip('"').replace(".", "")
+                found[name] = (float(tokens[4]) * scale, float(tokens[5]) * scale)
+        except (IndexError, ValueError) as error:
+            raise ExtractionError(f"resistance file line {number}: {error}: {line}") from None
+    if not found:
+        raise ExtractionError("the resistance file holds no rnode")
+    return found
+
+
+def place(point, boxes):
+    """The place of one point among (name, left, bottom, right, top) boxes of the layout's cells."""
+    x, y = point
+    holding = [box for box in boxes if box[1] <= x <= box[3] and box[2] <= y <= box[4]]
+    if not holding:
+        return "outside the rings"
+    name, left, bottom, right, top = min(holding, key=lambda box: (box[3] - box[1]) * (box[4] - box[2]))
+    for prefix, kind in KINDS.items():
+        if name.startswith(prefix):
+            return kind
+    if name.startswith("fdda_ring"):
+        edge = min(x - left, right - x, y - bottom, top - y)
+        return "guard rings" if edge <= RING_BAND_UM else "between devices inside a ring"
+    raise ExtractionError(f"cell {name} is no device and no ring")
+
+
+def layout_boxes(path):
+    """(name, left, bottom, right, top) in um of every cell placed in the layout's top cell."""
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from None
+    top = layout.top_cell()
+    boxes = []
+    for instance in top.each_inst():
+        box = instance.dbbox()
+        boxes.append((instance.cell.name, box.left, box.bottom, box.right, box.top))
+    if not boxes:
+        raise ExtractionError(f"{path} places no cell")
+    return boxes
+
+
+def resistor_places(text, places, boxes):
+    """Resistors by net class and place."""
+    _, found = elements(text)
+    tally = Counter()
+    for _, tokens in found:
+        if tokens[0][0].upper() != "R":
+            continue
+        net = net_of(tokens[1])
+        ends = [places[node.split("__", 1)[1]] for node in tokens[1:3]
+                if "__" in node and node.split("__", 1)[1] in places]
+        if ends:
+            point = (sum(x for x, _ in ends) / len(ends), sum(y for _, y in ends) / len(ends))
+            where = place(point, boxes)
+        else:
+            where = "unplaced"
+        tally[CLASSES.get(net, "other"), where] += 1
+    return tally
 
 
 def read(path):
@@ -158,8 +261,17 @@ def main(argv=None):
     join.add_argument("source", help="netlist written by signoff extract")
     join.add_argument("output", help="netlist to write")
     join.add_argument("--net", action="append", required=True, help="a net whose pieces are joined (repeat for more)")
+    steer = commands.add_parser("nodesets", help="write nodesets for the pieces of the steered nets")
+    steer.add_argument("source", help="netlist with resistance")
+    steer.add_argument("output", help="nodeset file to write")
+    steer.add_argument("--instance", required=True, help="the block's instance in the benches, such as xdut")
+    steer.add_argument("--net", action="append", required=True, help="a steered net (repeat for more)")
     count = commands.add_parser("count", help="print the resistors by net class")
     count.add_argument("source", help="netlist written by signoff extract")
+    locate = commands.add_parser("locate", help="print the resistors by net class and place in the layout")
+    locate.add_argument("source", help="netlist written by signoff extract")
+    locate.add_argument("resistance", help="Magic's resistance file (.res.ext) of the same extraction")
+    locate.add_argument("layout", help="GDS of the block")
     arguments = parser.parse_args(argv)
 
     try:
@@ -173,6 +285,21 @@ def main(argv=None):
             output.write_text(note + joined)
             _, by_class = resistor_counts(joined)
             print(f"{output}: {dropped} resistors dropped, {sum(by_class.values())} kept")
+        elif arguments.command == "nodesets":
+            lines = nodesets(text, arguments.instance, arguments.net)
+            output = Path(arguments.output)
+            output.parent.mkdir(parents=True, exist_ok=True)
+            output.write_text(f"* Nodesets of {arguments.instance}, written by nil_settle.extraction\n" + lines)
+            print(f"{output}: {lines.count(chr(10))} nodesets")
+        elif arguments.command == "locate":
+            tally = resistor_places(text, node_places(read(arguments.resistance)), layout_boxes(arguments.layout))
+            classes = sorted({name for name, _ in tally}, key=lambda name: -sum(
+                count for (other, _), count in tally.items() if other == name))
+            places = [where for where in PLACES if any(where == other for _, other in tally)]
+            print("class;" + ";".join(places) + ";in all")
+            for name in classes:
+                counts = [tally[name, where] for where in places]
+                print(f"{name};" + ";".join(map(str, counts)) + f";{sum(counts)}")
         else:
             by_net, by_class = resistor_counts(text)
             for name, count in sorted(by_class.items(), key=lambda item: -item[1]):

@@ -82,3 +82,81 @@ def test_command_on_a_missing_file_fails(tmp_path, capsys):
     assert extraction.main(["join", str(tmp_path / "absent.spice"), str(output), "--net", "VSS"]) == 2
     assert "cannot read" in capsys.readouterr().err
     assert not output.exists()
+
+
+# PLACES
+RESISTANCE = Path(__file__).parent / "cases" / "wiring.res.ext"
+
+# Boxes in um: a transistor inside a ring whose box runs from 0 to 60 um
+BOXES = [
+    ("fdda_ring0", 0.0, 0.0, 60.0, 60.0),
+    ("fdda_xm_tail1", 5.0, 5.0, 20.0, 20.0),
+    ("fdda_xc_c1", 40.0, 40.0, 55.0, 55.0),
+]
+
+
+def test_node_places_in_um_from_the_scale_line():
+    places = extraction.node_places(RESISTANCE.read_text())
+    assert places["label1xt1"] == pytest.approx((10.0, 10.0))
+    assert places["a_10_20t0"] == pytest.approx((48.5, 30.0))
+
+
+@pytest.mark.parametrize("text, message", [
+    ('rnode "a.t1" 0 0 1 2 0\n', "before the scale line"),
+    ("scale 1000 1 500000\n", "no rnode"),
+    ('scale 1000 1 500000\nrnode "a.t1" 0 0 x 2 0\n', "line 2"),
+    ('scale 1000 1 500000\nrnode "a.t1" 0 0\n', "line 2"),
+])
+def test_a_garbled_resistance_file_fails(text, message):
+    with pytest.raises(ExtractionError, match=message):
+        extraction.node_places(text)
+
+
+@pytest.mark.parametrize("point, where", [
+    ((10.0, 10.0), "transistors"),
+    ((50.0, 50.0), "MIM capacitors"),
+    ((1.9, 30.0), "guard rings"),
+    ((30.0, 58.1), "guard rings"),
+    ((2.1, 30.0), "between devices inside a ring"),
+    ((30.0, 57.9), "between devices inside a ring"),
+    ((70.0, 30.0), "outside the rings"),
+])
+def test_place_takes_the_smallest_box_and_the_ring_band(point, where):
+    assert extraction.place(point, BOXES) == where
+
+
+def test_place_in_an_unknown_cell_fails():
+    with pytest.raises(ExtractionError, match="no device and no ring"):
+        extraction.place((1.0, 1.0), [("fdda_pad", 0.0, 0.0, 5.0, 5.0)])
+
+
+def test_resistor_places_by_class():
+    text = CASE.read_text().replace("VSS__t3", "VSS__label1xt1").replace("VSS__t4", "VSS__label1xt4")
+    text = text.replace("VSS__t7", "VSS__label1xt7")
+    tally = extraction.resistor_places(text, extraction.node_places(RESISTANCE.read_text()), BOXES)
+    vss = "VSS (substrate, taps and straps)"
+    # Rw0 ends at 10, 10 um, Rw1 at the mean of 10, 10 and 50, 50, Rw2 at 100, 100
+    assert tally[vss, "transistors"] == 1
+    assert tally[vss, "between devices inside a ring"] == 1
+    assert tally[vss, "outside the rings"] == 1
+    assert tally["outputs", "unplaced"] == 2
+    assert tally["VDD (n-wells, taps and straps)", "unplaced"] == 2
+    assert sum(tally.values()) == 8
+
+
+def test_layout_boxes_of_a_drawn_layout(tmp_path):
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.dbu = 0.001
+    top, device = layout.create_cell("fdda"), layout.create_cell("fdda_xm_tail1")
+    device.shapes(layout.layer(65, 20)).insert(klayout.db.Box(0, 0, 15000, 15000))
+    top.insert(klayout.db.CellInstArray(device.cell_index(), klayout.db.Trans(5000, 5000)))
+    path = tmp_path / "fdda.gds"
+    layout.write(str(path))
+    assert extraction.layout_boxes(path) == [("fdda_xm_tail1", 5.0, 5.0, 20.0, 20.0)]
+
+
+def test_layout_boxes_of_a_missing_layout_fail(tmp_path):
+    with pytest.raises(ExtractionError, match="cannot read"):
+        extraction.layout_boxes(tmp_path / "absent.gds")

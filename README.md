@@ -20,7 +20,7 @@ The tests run with:
 make test
 ```
 
-`make all` builds the views alone, and `make test` runs `python3 -m pytest -q`.
+`make all` builds the views alone, with the extraction that the benches run on, and `make test` runs `python3 -m pytest -q`.
 
 ## Sizing
 
@@ -49,7 +49,19 @@ make plots
 make study
 ```
 
-`make study` runs the project's benches on the schematic netlist of every candidate in `study/second_cut`, each at its own VCM and at every corner, through `signoff sim`. It writes a table of the common-mode and differential margins, the inner common-mode loop, the supply current, the settling errors and the power-up error to `build/study/table.rst`, and the chosen cut's current by branch and its node-1 hold's share of the offset to `build/study/study.json`. It takes several minutes and is not part of CI. The note "The fdda block, second cut" in doc/ gives its figures.
+`make study` runs the long forms of the project's benches on the schematic netlist of every candidate in `study/second_cut`, each at its own VCM and at every corner, through `signoff sim`. It writes a table of the common-mode and differential margins, the inner common-mode loop, the supply current, the settling errors and the power-up error to `build/study/table.rst`, and the chosen cut's current by branch and its node-1 hold's share of the offset to `build/study/study.json`. It takes several minutes and is not part of CI. The note "The fdda block, second cut" in doc/ gives its figures.
+
+## Extraction and benches
+
+The benches run on Magic's extraction of the layout with wire resistance, which `make wiring` takes from `signoff extract` and writes to `build/pex/fdda.spice` with the pieces of VSS joined. Magic meshes the substrate under VSS into about 93,000 resistors, on which the block's operating point is neither quick nor right, so the row nil-settle:extraction:rc in `signoff/pending` stays open with a 'tool:' reason.
+
+```
+make wiring-places
+make wiring-cost
+make benches-check
+```
+
+`make wiring-places` prints Magic's resistors by net class and by place in the layout. `make wiring-cost` runs the benches at tt on the extraction with resistance and on one with capacitance only. The sign-off's settle, loop, cmfb and power-up benches are short forms of the long ones in `xschem/tb_*_long.sch`, and `make benches-check` runs both forms on the extraction at every corner and compares their figures. It takes about half an hour and is not part of CI. The note "The fdda block with wire resistance" in doc/ gives the counts, the agreement and the times.
 
 ## Tools
 
@@ -63,6 +75,8 @@ The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KL
 | `build/fdda/fdda.spice` | `build/fdda/fdda.sch` | xschem |
 | `build/benches/NAME.spice` | `xschem/tb_NAME.sch` and the sizes | netlist writer with `--subset`, then xschem |
 | `build/fdda/fdda.gds` | `layout/fdda.tcl` and the sizes | Magic |
+| `build/extracted/fdda.spice` | `build/fdda/fdda.gds` and `build/fdda/fdda.spice` | `signoff extract`, with resistance |
+| `build/pex/fdda.spice` | `build/extracted/fdda.spice` | `nil_settle.extraction join` |
 | `build/tables/DEVICE/CORNER/l_L/table.csv` | `nil_settle/tables.py` and the kit's models | ngspice, `nil-settle tables` |
 | `build/tables/mismatch.csv`, `mismatch_fit.csv` | `nil_settle/mismatch.py` and the kit's models | ngspice, `nil-settle tables` |
 | `build/pair/report.json` | `designs/fdda.toml` and the tt tables | ngspice, `nil-settle pair` |
