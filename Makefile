@@ -7,7 +7,7 @@ SIZES := designs/fdda_sizes.json
 WRITER := python3 -m nil_settle.writer
 WRITER_SOURCE := nil_settle/writer.py
 BENCHES := settle offset loop cmfb powerup
-LONG_BENCHES := settle_long loop_long cmfb_long powerup_long
+LONG_BENCHES := settle_long settle_forty loop_long cmfb_long powerup_long
 
 # Our instance names already begin with X, so the kit's spiceprefix is turned
 # off. With it, XM_IN1 would be netlisted as XXM_IN1. build/fdda comes first in

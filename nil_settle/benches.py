@@ -46,6 +46,9 @@ PAIRS = (
     Pair("settle", "settle_long",
          (Agreement("error_uv", "uV", percent=5, absolute=5),),
          ("t_settle_ns", "sr_fall_vus")),
+    Pair("settle", "settle_forty",
+         (Agreement("error_uv", "uV", percent=5, absolute=5),),
+         ("t_settle_ns", "sr_fall_vus")),
     Pair("loop", "loop_long",
          (Agreement("pm_deg", "deg", absolute=0.5),),
          ("ugf_mhz", "gain_db")),
@@ -124,12 +127,13 @@ def simulate(bench, corners, configuration, jobs, folder):
 
 
 def table(results):
-    lines = [f"{'bench':8s} {'corner':8s} {'figure':12s} {'short':>12s} {'long':>12s} {'allowed':>10s}  verdict"]
-    for bench, corner, rows in results:
+    lines = [f"{'bench':8s} {'long form':13s} {'corner':8s} {'figure':12s} {'short':>12s} {'long':>12s} {'allowed':>10s}  verdict"]
+    for bench, long_form, corner, rows in results:
         for figure, unit, short, long, allowed, agrees in rows:
             verdict = "" if agrees is None else ("agrees" if agrees else "DIFFERS")
             bound = "" if allowed is None else f"{allowed:.4g}"
-            lines.append(f"{bench:8s} {corner:8s} {figure:12s} {short:12.6g} {long:12.6g} {bound:>10s}  {verdict} {unit}".rstrip())
+            lines.append(f"{bench:8s} {long_form:13s} {corner:8s} {figure:12s} {short:12.6g} {long:12.6g} {bound:>10s}  "
+                         f"{verdict} {unit}".rstrip())
     return "\n".join(lines)
 
 
@@ -149,14 +153,16 @@ def main(argv=None):
         if unknown:
             raise BenchError(f"no short bench {', '.join(sorted(unknown))}")
         CHECK_CONFIGURATION.parent.mkdir(parents=True, exist_ok=True)
-        CHECK_CONFIGURATION.write_text(configuration(pairs))
+        CHECK_CONFIGURATION.write_text(configuration(PAIRS))
         jobs = max(1, arguments.jobs)
         folder = CHECK_CONFIGURATION.parent / "check"
-        results = []
+        results, shorts = [], {}
         for pair in pairs:
-            short = simulate(pair.short, corners, CHECK_CONFIGURATION, jobs, folder)
+            if pair.short not in shorts:
+                shorts[pair.short] = simulate(pair.short, corners, CHECK_CONFIGURATION, jobs, folder)
+            short = shorts[pair.short]
             long = simulate(pair.long, corners, CHECK_CONFIGURATION, jobs, folder)
-            results += [(pair.short, corner, compare(pair, short[corner], long[corner])) for corner in corners]
+            results += [(pair.short, pair.long, corner, compare(pair, short[corner], long[corner])) for corner in corners]
     except (BenchError, kit.KitError) as error:
         print(f"nil_settle.benches: {error}", file=sys.stderr)
         return 2

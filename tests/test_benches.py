@@ -104,3 +104,10 @@ def test_configuration_without_its_base_fails(tmp_path):
 def test_an_unknown_bench_is_refused(capsys):
     assert benches.main(["--bench", "noise"]) == 2
     assert "no short bench noise" in capsys.readouterr().err
+
+
+def test_table_names_the_long_form_and_the_verdict():
+    rows = compare(SETTLE, {"error_uv": 880.72}, {"error_uv": 954.88})
+    text = benches.table([("settle", "settle_long", "tt", rows)])
+    assert "settle   settle_long   tt       error_uv" in text
+    assert text.splitlines()[1].endswith("DIFFERS uV")
