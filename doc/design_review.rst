@@ -98,7 +98,7 @@ Minor findings
    * - ngspice start-up time with the whole model library.
      - minor
      - signoff loads one section of the library. One extracted settle run was timed.
-     - one extracted settle run at tt took 146 s of wall time in run 1, with the other benches on the same cores.
+     - one extracted settle run at tt took 146 s of wall time in run 1, with the other benches on the same cores. The short settle bench on the extraction with wire resistance takes 18 s (note "The fdda block with wire resistance").
 
 Second review of the plan
 -------------------------
