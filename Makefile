@@ -32,7 +32,7 @@ netlists: build/fdda/fdda.spice $(BENCHES:%=build/benches/%.spice) $(LONG_BENCHE
 
 layout: build/fdda/fdda.gds
 
-wiring: build/pex/fdda.spice build/pex/nodesets_xdut.spice build/pex/nodesets_xdut2.spice
+wiring: build/pex/fdda.spice
 
 tables: build/tables/checks.json
 
@@ -104,13 +104,6 @@ build/extracted/fdda.spice: build/fdda/fdda.gds build/fdda/fdda.spice signoff/fd
 
 build/pex/fdda.spice: build/extracted/fdda.spice nil_settle/extraction.py
 	python3 -m nil_settle.extraction join $< $@ --net VSS
-
-# The benches steer these nets, and a nodeset must reach each of their pieces.
-# With the nodeset on the net alone, a quarter of the offset bench's samples
-# fell into gmin stepping and onto a latched state.
-STEERED := OUTP OUTN CMS n1p n1n m vsv vint vsk vbp vcn vref vrd su
-build/pex/nodesets_%.spice: build/pex/fdda.spice nil_settle/extraction.py
-	python3 -m nil_settle.extraction nodesets $< $@ --instance $* $(STEERED:%=--net %)
 
 # Magic's resistors by net class and by place in the layout, from the
 # resistance file that signoff keeps beside its extraction.

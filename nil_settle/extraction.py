@@ -124,23 +124,6 @@ def join_pieces(text, nets):
     return "\n".join(kept) + "\n", dropped["R"]
 
 
-# NODESETS
-def nodesets(text, instance, nets):
-    """Nodesets for every piece of the steered nets in one instance of the block.
-
-    A bench steers a net through the parameter NET_start, and its nodeset on the
-    net alone does not reach the pieces that Magic's resistance extraction gives
-    it, where the devices sit.
-    """
-    _, found = elements(text)
-    nodes = {tokens[index] for _, tokens in found for index in element_nodes(tokens)}
-    missing = [net for net in nets if not any(net_of(node) == net for node in nodes)]
-    if missing:
-        raise ExtractionError(f"the netlist has no net {', '.join(missing)}")
-    pieces = sorted(node for node in nodes if "__" in node and net_of(node) in nets)
-    return "".join(f".nodeset v({instance}.{piece})={{{net_of(piece).lower()}_start}}\n" for piece in pieces)
-
-
 # COUNTS
 def resistor_counts(text):
     """Resistors by net, and by the net classes of the extraction note."""
@@ -261,11 +244,6 @@ def main(argv=None):
     join.add_argument("source", help="netlist written by signoff extract")
     join.add_argument("output", help="netlist to write")
     join.add_argument("--net", action="append", required=True, help="a net whose pieces are joined (repeat for more)")
-    steer = commands.add_parser("nodesets", help="write nodesets for the pieces of the steered nets")
-    steer.add_argument("source", help="netlist with resistance")
-    steer.add_argument("output", help="nodeset file to write")
-    steer.add_argument("--instance", required=True, help="the block's instance in the benches, such as xdut")
-    steer.add_argument("--net", action="append", required=True, help="a steered net (repeat for more)")
     count = commands.add_parser("count", help="print the resistors by net class")
     count.add_argument("source", help="netlist written by signoff extract")
     locate = commands.add_parser("locate", help="print the resistors by net class and place in the layout")
@@ -285,12 +263,6 @@ def main(argv=None):
             output.write_text(note + joined)
             _, by_class = resistor_counts(joined)
             print(f"{output}: {dropped} resistors dropped, {sum(by_class.values())} kept")
-        elif arguments.command == "nodesets":
-            lines = nodesets(text, arguments.instance, arguments.net)
-            output = Path(arguments.output)
-            output.parent.mkdir(parents=True, exist_ok=True)
-            output.write_text(f"* Nodesets of {arguments.instance}, written by nil_settle.extraction\n" + lines)
-            print(f"{output}: {lines.count(chr(10))} nodesets")
         elif arguments.command == "locate":
             tally = resistor_places(text, node_places(read(arguments.resistance)), layout_boxes(arguments.layout))
             classes = sorted({name for name, _ in tally}, key=lambda name: -sum(

@@ -161,23 +161,3 @@ def test_layout_boxes_of_a_missing_layout_fail(tmp_path):
     with pytest.raises(ExtractionError, match="cannot read"):
         extraction.layout_boxes(tmp_path / "absent.gds")
 
-
-# NODESETS
-def test_nodesets_reach_every_piece_of_a_steered_net():
-    lines = extraction.nodesets(CASE.read_text(), "xdut", ["OUTP", "VDD"]).splitlines()
-    assert lines == [
-        ".nodeset v(xdut.OUTP__t1)={outp_start}",
-        ".nodeset v(xdut.OUTP__t2)={outp_start}",
-        ".nodeset v(xdut.VDD__t5)={vdd_start}",
-        ".nodeset v(xdut.VDD__t6)={vdd_start}",
-    ]
-
-
-def test_nodesets_of_a_net_without_pieces_are_none():
-    text = CASE.read_text().replace("INP__t0", "INP")
-    assert extraction.nodesets(text, "xdut", ["INP"]) == ""
-
-
-def test_nodesets_of_an_absent_net_fail():
-    with pytest.raises(ExtractionError, match="no net vsk"):
-        extraction.nodesets(CASE.read_text(), "xdut", ["OUTP", "vsk"])

@@ -107,9 +107,6 @@ def run(decks, home, tmp_path, bench, c1, sense_offset=0, inner_gain=0.001, inne
     body, count = re.subn(r"(?ms)^\.subckt fdda .*?^\.ends\n", "", decks[bench])
     assert count == 1, f"the {bench} deck should hold one copy of fdda"
     title, rest = body.split("\n", 1)
-
-    # The nodeset files belong to the extracted block, which the macromodel replaces.
-    rest, _ = re.subn(r"(?m)^\.include build/pex/\S+\n", "", rest)
     if edit:
         old, new = edit
         assert rest.count(old) == 1, f"the {bench} deck should hold one {old!r}"

@@ -155,26 +155,19 @@ C {devices/lab_pin.sym} 1620 950 0 1 {name=l59 sig_type=std_logic lab=OUTN2}
 C {devices/gnd.sym} 1620 1050 0 0 {name=l60 lab=GND}
 C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 vd=0 n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\}
 .param m_start=\{vdd-1.95\} vsv_start=\{vdd-1.85\} vint_start=\{vdd-1.55\} vsk_start=0.95
-.param vbp_start=\{vdd-1.55\} vcn_start=1.4 vref_start=\{vdd-1.95\} vrd_start=\{vdd-1.1\} su_start=0.04
-.param outp_start=\{vcm+vd/2\} outn_start=\{vcm-vd/2\} cms_start=\{vcm\}
 
 * The block has latched states, so each operating point is steered to the one in
 * which the outputs follow the input.
 * The loop and bias nodes get the offset bench's nodesets, and 1 TOhm from every
 * node to ground keeps CMS tied where Newton runs far off (see the offset bench).
-.nodeset v(outp)=\{outp_start\} v(outn)=\{outn_start\} v(cms)=\{cms_start\}
+.nodeset v(outp)=\{vcm+vd/2\} v(outn)=\{vcm-vd/2\} v(cms)=\{vcm\}
 .nodeset v(xdut.n1p)=\{n1p_start\} v(xdut.n1n)=\{n1n_start\}
 .nodeset v(xdut.m)=\{m_start\} v(xdut.vsv)=\{vsv_start\} v(xdut.vint)=\{vint_start\} v(xdut.vsk)=\{vsk_start\}
-.nodeset v(xdut.vbp)=\{vbp_start\} v(xdut.vcn)=\{vcn_start\} v(xdut.vref)=\{vref_start\} v(xdut.vrd)=\{vrd_start\} v(xdut.su)=\{su_start\}
-.nodeset v(outp2)=\{outp_start\} v(outn2)=\{outn_start\} v(cms2)=\{cms_start\}
+.nodeset v(xdut.vbp)=\{vdd-1.55\} v(xdut.vcn)=1.4 v(xdut.vref)=\{vdd-1.95\} v(xdut.vrd)=\{vdd-1.1\} v(xdut.su)=0.04
+.nodeset v(outp2)=\{vcm+vd/2\} v(outn2)=\{vcm-vd/2\} v(cms2)=\{vcm\}
 .nodeset v(xdut2.n1p)=\{n1p_start\} v(xdut2.n1n)=\{n1n_start\}
 .nodeset v(xdut2.m)=\{m_start\} v(xdut2.vsv)=\{vsv_start\} v(xdut2.vint)=\{vint_start\} v(xdut2.vsk)=\{vsk_start\}
-.nodeset v(xdut2.vbp)=\{vbp_start\} v(xdut2.vcn)=\{vcn_start\} v(xdut2.vref)=\{vref_start\} v(xdut2.vrd)=\{vrd_start\} v(xdut2.su)=\{su_start\}
-
-* With wire resistance a net comes in pieces, which the nodesets must reach too. The
-* extraction's nodeset file sets each piece from the parameter of its net.
-.include build/pex/nodesets_xdut.spice
-.include build/pex/nodesets_xdut2.spice
+.nodeset v(xdut2.vbp)=\{vdd-1.55\} v(xdut2.vcn)=1.4 v(xdut2.vref)=\{vdd-1.95\} v(xdut2.vrd)=\{vdd-1.1\} v(xdut2.su)=0.04
 
 .option rshunt=1e12
 

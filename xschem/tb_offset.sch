@@ -376,9 +376,7 @@ C {devices/lab_pin.sym} 540 1690 0 1 {name=l94 sig_type=std_logic lab=copy_cf2}
 C {devices/lab_pin.sym} 660 1640 0 1 {name=l95 sig_type=std_logic lab=GND}
 C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 vd=0
 .param n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\} m_start=\{vdd-1.95\} vsv_start=\{vdd-1.85\}
-.param vint_start=\{vdd-1.55\} vsk_start=0.95 vbp_start=\{vdd-1.55\} vcn_start=1.4
-.param vref_start=\{vdd-1.95\} vrd_start=\{vdd-1.1\} su_start=0.04
-.param outp_start=\{vcm+vd/2\} outn_start=\{vcm-vd/2\} cms_start=\{vcm\}
+.param vint_start=\{vdd-1.55\} vsk_start=0.95
 .option reltol=1e-5 vntol=1e-8
 
 * STARTING GUESS
@@ -389,14 +387,11 @@ C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false va
 * three corners. Without those on m and vsv, Newton can miss the node-1 servo and fall back
 * on gmin stepping. The pairs' sources and cf1/cf2 get none, since a guess there sent the
 * points at plus and minus 1 V into gmin stepping at ff_cold.
-.nodeset v(outp)=\{outp_start\} v(outn)=\{outn_start\} v(cms)=\{cms_start\}
+.nodeset v(outp)=\{vcm+vd/2\} v(outn)=\{vcm-vd/2\} v(cms)=\{vcm\}
 .nodeset v(xdut.n1p)=\{n1p_start\} v(xdut.n1n)=\{n1n_start\} v(xdut.m)=\{m_start\}
 .nodeset v(xdut.vsv)=\{vsv_start\} v(xdut.vint)=\{vint_start\} v(xdut.vsk)=\{vsk_start\}
-.nodeset v(xdut.vbp)=\{vbp_start\} v(xdut.vcn)=\{vcn_start\} v(xdut.vref)=\{vref_start\} v(xdut.vrd)=\{vrd_start\}
-.nodeset v(xdut.su)=\{su_start\}
-* With wire resistance a net comes in pieces, which the nodesets must reach too. The
-* extraction's nodeset file sets each piece from the parameter of its net.
-.include build/pex/nodesets_xdut.spice
+.nodeset v(xdut.vbp)=\{vdd-1.55\} v(xdut.vcn)=1.4 v(xdut.vref)=\{vdd-1.95\} v(xdut.vrd)=\{vdd-1.1\}
+.nodeset v(xdut.su)=0.04
 
 * Where a sample's normal state is gone, Newton runs far off, the sense resistors'
 * voltage-dependent model opens and CMS floats, and the run ends on a singular matrix and

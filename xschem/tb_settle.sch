@@ -72,9 +72,7 @@ C {devices/gnd.sym} 1620 -10 0 0 {name=l26 lab=GND}
 C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false value=".param vcm=2.0 window=153.8n edge=0.5n t_step=5n t_end=\{t_step+2*window\}
 .param start=0 final=0
 .param n1p_start=\{vdd-1.1\} n1n_start=\{vdd-1.1\} m_start=\{vdd-1.95\} vsv_start=\{vdd-1.85\}
-.param vint_start=\{vdd-1.55\} vsk_start=0.95 vbp_start=\{vdd-1.55\} vcn_start=1.4
-.param vref_start=\{vdd-1.95\} vrd_start=\{vdd-1.1\} su_start=0.04
-.param outp_start=\{vcm+start/2\} outn_start=\{vcm-start/2\} cms_start=\{vcm\}
+.param vint_start=\{vdd-1.55\} vsk_start=0.95
 .csparam t_step=\{t_step\} t_window=\{t_step+window\} t_end=\{t_end\}
 .option reltol=1e-5 vntol=1e-8
 
@@ -82,14 +80,11 @@ C {devices/code_shown.sym} 1900 -500 0 0 {name=SIMULATION only_toplevel=false va
 * The block can latch with its outputs at a rail, so every operating point is steered to
 * the state in which the outputs follow the input. The loop and bias nodes get the offset
 * bench's nodesets, and the full-scale points start from the loop nodes of the zero point.
-.nodeset v(outp)=\{outp_start\} v(outn)=\{outn_start\} v(cms)=\{cms_start\}
+.nodeset v(outp)=\{vcm+start/2\} v(outn)=\{vcm-start/2\} v(cms)=\{vcm\}
 .nodeset v(xdut.n1p)=\{n1p_start\} v(xdut.n1n)=\{n1n_start\} v(xdut.m)=\{m_start\}
 .nodeset v(xdut.vsv)=\{vsv_start\} v(xdut.vint)=\{vint_start\} v(xdut.vsk)=\{vsk_start\}
-.nodeset v(xdut.vbp)=\{vbp_start\} v(xdut.vcn)=\{vcn_start\} v(xdut.vref)=\{vref_start\} v(xdut.vrd)=\{vrd_start\}
-.nodeset v(xdut.su)=\{su_start\}
-* With wire resistance a net comes in pieces, which the nodesets must reach too. The
-* extraction's nodeset file sets each piece from the parameter of its net.
-.include build/pex/nodesets_xdut.spice
+.nodeset v(xdut.vbp)=\{vdd-1.55\} v(xdut.vcn)=1.4 v(xdut.vref)=\{vdd-1.95\} v(xdut.vrd)=\{vdd-1.1\}
+.nodeset v(xdut.su)=0.04
 
 * 1 TOhm from every node to ground keeps CMS tied where the sense resistors' model opens
 * in a Newton step that runs far off (see the offset bench).
