@@ -125,6 +125,11 @@ def test_place_takes_the_smallest_box_and_the_ring_band(point, where):
     assert extraction.place(point, BOXES) == where
 
 
+def test_place_takes_the_smallest_box_in_either_order():
+    assert extraction.place((10.0, 10.0), list(reversed(BOXES))) == "transistors"
+    assert extraction.place((30.0, 30.0), list(reversed(BOXES))) == "between devices inside a ring"
+
+
 def test_place_in_an_unknown_cell_fails():
     with pytest.raises(ExtractionError, match="no device and no ring"):
         extraction.place((1.0, 1.0), [("fdda_pad", 0.0, 0.0, 5.0, 5.0)])

@@ -61,7 +61,7 @@ make wiring-cost
 make benches-check
 ```
 
-`make wiring-places` prints Magic's resistors by net class and by place in the layout. `make wiring-cost` runs the benches at tt on the extraction with resistance and on one with capacitance only. The sign-off's settle, loop, cmfb and power-up benches are short forms of the long ones in `xschem/tb_*_long.sch`, and `make benches-check` runs both forms on the extraction at every corner and compares their figures. It takes about half an hour and is not part of CI. The note "The fdda block with wire resistance" in doc/ gives the counts, the agreement and the times.
+`make wiring-places` prints Magic's resistors by net class and by place in the layout. `make wiring-cost` runs the benches at tt on the extraction with resistance and on one with capacitance only. The sign-off's settle, loop, cmfb and power-up benches are short forms of the long ones in `xschem/tb_*_long.sch`, and `make benches-check` runs both forms on the extraction at every corner and compares their figures. It takes about 40 minutes on three cores and is not part of CI. It exits 1 while the settle bench's long form of ten windows disagrees, which the note explains. The note "The fdda block with wire resistance" in doc/ gives the counts, the agreement and the times.
 
 ## Tools
 
