@@ -37,7 +37,7 @@ inputs and feedback gates       126          0    0           0       0         
 common-mode feedback            55           1    2           6       25               13           102
 outputs                         19           5    3           2       14               6            49
 node-1 hold and servo           2            1    1           4       21               9            38
-links between resistor strips   1            0    25          0       0                0            26
+other (links between strips)    1            0    25          0       0                0            26
 start-up                        0            0    0           1       4                0            5
 ==============================  ===========  ===  ==========  ======  ===============  ===========  ========
 

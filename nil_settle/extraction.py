@@ -159,6 +159,8 @@ def node_places(text):
         if not tokens:
             continue
         try:
+            # The scale line's last figure is the length unit in 1e-8 um, 500000 for
+            # sky130A's 0.005 um grid. resistor_places holds every point to the layout.
             if tokens[0] == "scale":
                 scale = float(tokens[3]) / 1e8
             elif tokens[0] == "rnode":
@@ -190,7 +192,7 @@ def place(point, boxes):
 
 
 def layout_boxes(path):
-    """(name, left, bottom, right, top) in um of every cell placed in the layout's top cell."""
+    """The top cell's box and the (name, left, bottom, right, top) boxes in um of the cells it places."""
     import klayout.db
 
     layout = klayout.db.Layout()
@@ -205,11 +207,12 @@ def layout_boxes(path):
         boxes.append((instance.cell.name, box.left, box.bottom, box.right, box.top))
     if not boxes:
         raise ExtractionError(f"{path} places no cell")
-    return boxes
+    extent = top.dbbox()
+    return (extent.left, extent.bottom, extent.right, extent.top), boxes
 
 
-def resistor_places(text, places, boxes):
-    """Resistors by net class and place."""
+def resistor_places(text, places, extent, boxes):
+    """Resistors by net class and place. A point off the layout fails, as a wrong scale would give."""
     _, found = elements(text)
     tally = Counter()
     for _, tokens in found:
@@ -220,6 +223,9 @@ def resistor_places(text, places, boxes):
                 if "__" in node and node.split("__", 1)[1] in places]
         if ends:
             point = (sum(x for x, _ in ends) / len(ends), sum(y for _, y in ends) / len(ends))
+            left, bottom, right, top = extent
+            if not (left <= point[0] <= right and bottom <= point[1] <= top):
+                raise ExtractionError(f"resistor {tokens[0]} lies at {point[0]:.2f}, {point[1]:.2f} um, off the layout")
             where = place(point, boxes)
         else:
             where = "unplaced"
@@ -238,14 +244,12 @@ def read(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m nil_settle.extraction",
-        description="Join the pieces of supply nets in Magic's resistance extraction, or count its resistors.")
+        description="Join the pieces of supply nets in Magic's resistance extraction, or place its resistors in the layout.")
     commands = parser.add_subparsers(dest="command", required=True)
     join = commands.add_parser("join", help="write the netlist with the pieces of the named nets joined")
     join.add_argument("source", help="netlist written by signoff extract")
     join.add_argument("output", help="netlist to write")
     join.add_argument("--net", action="append", required=True, help="a net whose pieces are joined (repeat for more)")
-    count = commands.add_parser("count", help="print the resistors by net class")
-    count.add_argument("source", help="netlist written by signoff extract")
     locate = commands.add_parser("locate", help="print the resistors by net class and place in the layout")
     locate.add_argument("source", help="netlist written by signoff extract")
     locate.add_argument("resistance", help="Magic's resistance file (.res.ext) of the same extraction")
@@ -263,8 +267,8 @@ def main(argv=None):
             output.write_text(note + joined)
             _, by_class = resistor_counts(joined)
             print(f"{output}: {dropped} resistors dropped, {sum(by_class.values())} kept")
-        elif arguments.command == "locate":
-            tally = resistor_places(text, node_places(read(arguments.resistance)), layout_boxes(arguments.layout))
+        else:
+            tally = resistor_places(text, node_places(read(arguments.resistance)), *layout_boxes(arguments.layout))
             classes = sorted({name for name, _ in tally}, key=lambda name: -sum(
                 count for (other, _), count in tally.items() if other == name))
             places = [where for where in PLACES if any(where == other for _, other in tally)]
@@ -272,11 +276,6 @@ def main(argv=None):
             for name in classes:
                 counts = [tally[name, where] for where in places]
                 print(f"{name};" + ";".join(map(str, counts)) + f";{sum(counts)}")
-        else:
-            by_net, by_class = resistor_counts(text)
-            for name, count in sorted(by_class.items(), key=lambda item: -item[1]):
-                print(f"{count:8d}  {name}")
-            print(f"{sum(by_class.values()):8d}  in all, on {len(by_net)} nets")
     except ExtractionError as error:
         print(f"nil_settle.extraction: {error}", file=sys.stderr)
         return 2

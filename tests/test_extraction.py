@@ -87,7 +87,9 @@ def test_command_on_a_missing_file_fails(tmp_path, capsys):
 # PLACES
 RESISTANCE = Path(__file__).parent / "cases" / "wiring.res.ext"
 
-# Boxes in um: a transistor inside a ring whose box runs from 0 to 60 um
+# Boxes in um: a transistor inside a ring whose box runs from 0 to 60 um, in a
+# layout that runs to 160 um
+EXTENT = (0.0, 0.0, 160.0, 160.0)
 BOXES = [
     ("fdda_ring0", 0.0, 0.0, 60.0, 60.0),
     ("fdda_xm_tail1", 5.0, 5.0, 20.0, 20.0),
@@ -138,7 +140,7 @@ def test_place_in_an_unknown_cell_fails():
 def test_resistor_places_by_class():
     text = CASE.read_text().replace("VSS__t3", "VSS__label1xt1").replace("VSS__t4", "VSS__label1xt4")
     text = text.replace("VSS__t7", "VSS__label1xt7")
-    tally = extraction.resistor_places(text, extraction.node_places(RESISTANCE.read_text()), BOXES)
+    tally = extraction.resistor_places(text, extraction.node_places(RESISTANCE.read_text()), EXTENT, BOXES)
     vss = "VSS (substrate, taps and straps)"
     # Rw0 ends at 10, 10 um, Rw1 at the mean of 10, 10 and 50, 50, Rw2 at 100, 100
     assert tally[vss, "transistors"] == 1
@@ -147,6 +149,14 @@ def test_resistor_places_by_class():
     assert tally["outputs", "unplaced"] == 2
     assert tally["VDD (n-wells, taps and straps)", "unplaced"] == 2
     assert sum(tally.values()) == 8
+
+
+def test_a_resistor_off_the_layout_fails():
+    text = CASE.read_text().replace("VSS__t3", "VSS__label1xt7")
+    places = extraction.node_places(RESISTANCE.read_text())
+    extraction.resistor_places(text, places, (0.0, 0.0, 150.0, 150.0), BOXES)
+    with pytest.raises(ExtractionError, match="Rw0 lies at 150.00, 150.00 um, off the layout"):
+        extraction.resistor_places(text, places, (0.0, 0.0, 149.9, 149.9), BOXES)
 
 
 def test_layout_boxes_of_a_drawn_layout(tmp_path):
@@ -159,7 +169,7 @@ def test_layout_boxes_of_a_drawn_layout(tmp_path):
     top.insert(klayout.db.CellInstArray(device.cell_index(), klayout.db.Trans(5000, 5000)))
     path = tmp_path / "fdda.gds"
     layout.write(str(path))
-    assert extraction.layout_boxes(path) == [("fdda_xm_tail1", 5.0, 5.0, 20.0, 20.0)]
+    assert extraction.layout_boxes(path) == ((5.0, 5.0, 20.0, 20.0), [("fdda_xm_tail1", 5.0, 5.0, 20.0, 20.0)])
 
 
 def test_layout_boxes_of_a_missing_layout_fail(tmp_path):

@@ -248,8 +248,8 @@ foreach input 0 1 -1
   end
 
   * LOOP GAIN
-  * Twenty points a decade read the margin within 0.01 degree of fifty, on the
-  * extracted block at tt, in half the time.
+  * Twenty points a decade read the margin within 0.05 degree of fifty on the
+  * extracted block at every corner, in half the time.
   * The probe is a voltage source (first run) and a current source into CMX
   * (second run), combined after Tian. The CMX gate loads the sense node, whose
   * impedance is high, so that voltage injection alone reads the margin high.

@@ -170,8 +170,8 @@ foreach input 0 1 -1
   end
 
   * LOOP GAIN
-  * Twenty points a decade read the margin within 0.01 degree of fifty, on the
-  * extracted block at tt, in half the time.
+  * Twenty points a decade read the margin within 0.05 degree of fifty on the
+  * extracted block at every corner, in half the time.
   * Each feedback wire holds a voltage probe (first run) and a current probe into
   * the FB pin (second run), combined after Tian. Voltages and probe currents are
   * taken on the FB side, with the current flowing from FB to the output. The FB

@@ -167,7 +167,7 @@ foreach final 1 -1
 
   * FALLING SLEW RATE
   * A crossing is the first sample past its level, within one step. An edge that
-  * does not fall counts as 0 V/us, and both crossings in one step are taken as one step
+  * does not fall counts as 0 V/us, and both crossings in one sample are taken as 0.1 ns
   * apart, since a zero interval would void the run.
   let slew = 0
   let swing = falling_start - $falling_final
