@@ -1,5 +1,6 @@
 import argparse
 import csv
+import itertools
 import json
 import math
 import re
@@ -108,28 +109,372 @@ def netlist_nets(netlist_text):
     return nets
 
 
-def fit_deck(deck_text, nets):
-    """The deck with what it asks of block nets that the candidate lacks left out.
+# A name in control code may hold variables, as in crossing_{$case}_hz.
+NAME = r"(?:[a-z_]|\{\$\w+\})(?:\w|\{\$\w+\})*"
+VARIABLE = r"\{\$(\w+)\}|\$\??(\w+)"
+NODE_READ = r"\b(?:v|vm|vp|vr|vi|vdb)\(([^)]*)\)"
+CIRCUIT = ("circuit", "")
+ANALYSES = {"op", "ac", "dc", "tran", "noise", "pz", "tf", "sens", "run"}
+QUIET = {"reset", "destroy", "unlet", "unset", "setplot", "save", "option", "options", "quit", "exit", "rusage"}
+BLOCKS = {"if", "while", "dowhile", "repeat", "foreach"}
+LOOPS = {"while", "dowhile", "repeat", "foreach"}
+
+
+@dataclass(frozen=True)
+class Step:
+    line: int
+    command: str
+    reads: frozenset = frozenset()
+    targets: tuple = ()
+    figures: tuple = ()
+
+
+@dataclass(frozen=True)
+class Fitted:
+    text: str
+    lost: dict
+
+
+def variables_in(text):
+    return {braced or plain for braced, plain in re.findall(VARIABLE, text)}
+
+
+def may_alias(first, second):
+    """Whether two names, either of which may hold variables, can name the same thing."""
+    if first == second:
+        return True
+    if "{$" not in first + second:
+        return False
+    for pattern, name in ((first, second), (second, first)):
+        if re.fullmatch(re.sub(r"\\\{\\\$\w+\\\}", ".+", re.escape(pattern)), re.sub(r"\{\$\w+\}", "x", name)):
+            return True
+    return False
+
+
+@dataclass(frozen=True)
+class Scope:
+    """The candidate's nets, and the words that the control code sets its variables to."""
+    nets: frozenset
+    assigned: tuple
+
+    @classmethod
+    def of(cls, nets, lines):
+        assigned = []
+        for line in lines:
+            match = (re.fullmatch(rf"\s*set\s+({NAME})\s*=\s*(.*?)\s*", line, flags=re.IGNORECASE)
+                     or re.fullmatch(r"\s*foreach\s+(\w+)\s+(.*?)\s*", line, flags=re.IGNORECASE))
+            if match:
+                assigned.append((match.group(1).lower(), tuple(match.group(2).strip('()"').split())))
+        return cls(frozenset(nets), tuple(assigned))
+
+    def words(self, name, seen=frozenset()):
+        """Every word that a variable can hold, or None where one is computed."""
+        found = []
+        for target, values in self.assigned:
+            if not may_alias(name, target):
+                continue
+            for value in values:
+                if re.fullmatch(VARIABLE, value):
+                    (inner,) = variables_in(value)
+                    words = None if inner in seen else self.words(inner, seen | {name})
+                    if words is None:
+                        return None
+                    found += words
+                elif "$" in value:
+                    return None
+                else:
+                    found.append(value.lower())
+        return found or None
+
+    def nodes(self, node):
+        """Every node that a node read can reach, once its variables are filled in."""
+        node = node.strip().lower()
+        names = [braced or plain for braced, plain in re.findall(VARIABLE, node)]
+        choices = []
+        for name in names:
+            words = self.words(name)
+            if not words:
+                raise StudyError(f"the deck reads v({node}), and the study cannot tell which nets ${name} names")
+            choices.append(words)
+        return [re.sub(VARIABLE, lambda match, values=iter(combination): next(values), node)
+                for combination in itertools.product(*choices)]
+
+    def absent(self, node):
+        """The block nets that a node read reaches and the candidate lacks."""
+        found = []
+        for each in self.nodes(node):
+            match = re.fullmatch(r"xdut[0-9]*\.(\S+)", each)
+            if match and match.group(1) not in self.nets:
+                found.append(each)
+        return found
+
+
+def references(text, scope, bare="vector"):
+    """What a piece of a deck reads, as (kind, name) keys.
+
+    Bare words are vectors in expressions, parameters in netlist values and
+    alterparam, and plain text in echo and set (bare=None). Every node, branch
+    and device read also reads the circuit.
+    """
+    found = set()
+    text = text.lower()
+
+    def node_read(match):
+        found.add(CIRCUIT)
+        found.update(("variable", name) for name in variables_in(match.group(1)))
+        for node in match.group(1).split(","):
+            found.update(("net", absent) for absent in scope.absent(node))
+        return " "
+
+    def circuit_read(match):
+        found.add(CIRCUIT)
+        found.update(("variable", name) for name in variables_in(match.group(0)))
+        return " "
+
+    text = re.sub(NODE_READ, node_read, text)
+    text = re.sub(r"\bi\([^)]*\)|@[^\s\[]+\[[^\]]*\]", circuit_read, text)
+    found.update(("vector", name) for name in re.findall(rf"\$&({NAME})", text))
+    text = re.sub(rf"\$&{NAME}", " ", text)
+    found.update(("variable", name) for name in variables_in(text))
+    if bare:
+        text = re.sub(r"(?<![\w$}])\.?[0-9][\w.]*", " ", text)
+        text = re.sub(rf"{NAME}\.(?=[a-z_])", " ", text)
+        for name in re.findall(rf"(?<![\w$&]){NAME}", text):
+            found.add(CIRCUIT if bare == "vector" and name in ("time", "frequency") else (bare, name))
+    return frozenset(found)
+
+
+def netlist_steps(number, line, scope):
+    """A netlist line's parameter definitions, or its use of parameters in the circuit."""
+    command = line.split()[0].lower()
+    if command in (".param", ".csparam"):
+        kind = "parameter" if command == ".param" else "vector"
+        return [Step(number, command, references(value, scope, bare="parameter"), ((kind, name.lower()),))
+                for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line)]
+    values = re.findall(r"\{([^}]*)\}", line) + re.findall(r"=\s*([a-z_]\w*)", line, flags=re.IGNORECASE)
+    return [Step(number, command, references(" ".join(values), scope, bare="parameter"), (CIRCUIT,))]
+
+
+def control_step(number, line, scope):
+    words = line.split()
+    command = words[0].lower()
+    rest = line.strip()[len(words[0]):].strip()
+
+    def fail(why):
+        raise StudyError(f"deck line {number + 1}, {line.strip()!r}: {why}")
+
+    if command == "let":
+        match = re.fullmatch(rf"({NAME})\s*(\[[^\]]*\])?\s*=(.+)", rest, flags=re.IGNORECASE)
+        if not match:
+            fail("not an assignment")
+        name = match.group(1).lower()
+        reads = references(f"{match.group(3)} {match.group(2) or ''}", scope) | references(name, scope, bare=None)
+        return Step(number, command, reads, (("vector", name),))
+    if command == "set":
+        match = re.fullmatch(rf"({NAME})\s*(?:=(.*))?", rest, flags=re.IGNORECASE)
+        if not match:
+            fail("not an assignment")
+        name = match.group(1).lower()
+        reads = references(match.group(2) or "", scope, bare=None) | references(name, scope, bare=None)
+        return Step(number, command, reads, (("variable", name),))
+    if command in ("meas", "measure"):
+        if len(words) < 4:
+            fail("a measure needs an analysis, a name and what it measures")
+        reads = references(" ".join(words[3:]), scope) | references(words[2], scope, bare=None) | {CIRCUIT}
+        return Step(number, command, reads, (("vector", words[2].lower()),), ((words[2], reads),))
+    if command == "alterparam":
+        match = re.fullmatch(r"(?:\w+\s+)?(\w+)\s*=(.+)", rest)
+        if not match:
+            fail("not an assignment")
+        reads = references(match.group(2), scope, bare="parameter")
+        return Step(number, command, reads, (("parameter", match.group(1).lower()),))
+    if command == "alter" or command in ANALYSES:
+        return Step(number, command, references(rest, scope, bare=None), (CIRCUIT,))
+    if command == "echo":
+        text = rest[1:-1] if len(rest) > 1 and rest[0] == rest[-1] == '"' else rest
+        match = re.fullmatch(r"\s*([^\s=]+)\s*=(.*)", text)
+        if not match:
+            return Step(number, command)
+        reads = references(match.group(2), scope, bare=None) | references(match.group(1), scope, bare=None)
+        return Step(number, command, reads, figures=((match.group(1), reads),))
+    if command == "print":
+        if len(words) < 2 or words[1].lower() in ("col", "line"):
+            fail("the study follows a print of one value to a line only")
+        for word in words[1:]:
+            if not re.fullmatch(rf"{NAME}(\[[^\]]*\])?|[vi]\([^)]*\)", word, flags=re.IGNORECASE):
+                fail(f"the study follows a print of plain vectors only, not {word!r}")
+        return Step(number, command, figures=tuple((word, references(word, scope)) for word in words[1:]))
+    if command == "foreach":
+        if len(words) < 2:
+            fail("a foreach needs a variable")
+        reads = references(" ".join(words[2:]), scope, bare=None)
+        return Step(number, command, reads, (("variable", words[1].lower()),))
+    if command in BLOCKS:
+        return Step(number, command, references(rest, scope))
+    if command in ("else", "end", "break", "continue") or command in QUIET:
+        return Step(number, command)
+    fail("the study cannot follow this command, so it cannot tell which figures depend on it")
+
+
+def deck_steps(lines, scope):
+    """The steps of the deck's netlist lines and of its control code.
+
+    The first line is the title, and a line left out is None. A continuation
+    line joins the netlist line above it, while in the control code it fails
+    as an unknown command.
+    """
+    logical, control = [], []
+    inside = False
+    for number, line in enumerate(lines[1:], start=1):
+        words = (line or "").split()
+        if not words or words[0].startswith("*"):
+            continue
+        command = words[0].lower()
+        if command in (".control", ".endc"):
+            inside = command == ".control"
+        elif inside:
+            control.append(control_step(number, line, scope))
+        elif command.startswith("+"):
+            if not logical:
+                raise StudyError(f"deck line {number + 1} continues no line")
+            logical[-1][1] += " " + line.strip()[1:]
+        else:
+            logical.append([number, line])
+    if inside:
+        raise StudyError("the deck's control code has no .endc")
+    netlist = [step for number, line in logical for step in netlist_steps(number, line, scope)]
+    return netlist, control
+
+
+def spread(steps):
+    """The absent nets behind each figure that a step prints, by step.
+
+    A value takes the absent nets of all that it reads and of the conditions
+    of the blocks around it. Passes repeat until nothing grows, so the order
+    of the lines does not matter. A break or continue under a condition that
+    reads an absent net taints its whole loop.
+    """
+    taint, jumps = {}, {}
+
+    def behind(reads):
+        nodes = set()
+        for kind, name in reads:
+            if kind == "net":
+                nodes.add(name)
+                continue
+            for (other, target), more in taint.items():
+                if other == kind and may_alias(name, target):
+                    nodes |= more
+        return nodes
+
+    while True:
+        grown = False
+        stack, printed = [], {}
+        for number, step in enumerate(steps):
+            context = set()
+            for at, nodes in stack:
+                context |= nodes | jumps.get(at, set())
+            if step.command == "end":
+                if not stack:
+                    raise StudyError(f"deck line {step.line + 1}: an end closes no block")
+                stack.pop()
+                continue
+            if step.command == "else":
+                if not stack or steps[stack[-1][0]].command != "if":
+                    raise StudyError(f"deck line {step.line + 1}: an else follows no if")
+                continue
+            nodes = behind(step.reads) | context
+            if step.command in ("break", "continue"):
+                loops = [at for at, _ in stack if steps[at].command in LOOPS]
+                if not loops:
+                    raise StudyError(f"deck line {step.line + 1}: a {step.command} outside a loop")
+                if context - jumps.get(loops[-1], set()):
+                    jumps[loops[-1]] = jumps.get(loops[-1], set()) | context
+                    grown = True
+            for target in step.targets:
+                if nodes - taint.get(target, set()):
+                    taint[target] = taint.get(target, set()) | nodes
+                    grown = True
+            if step.command in BLOCKS:
+                stack.append((number, behind(step.reads)))
+            printed[number] = [(name, behind(reads) | context) for name, reads in step.figures]
+        if stack:
+            opened = steps[stack[-1][0]]
+            raise StudyError(f"deck line {opened.line + 1}: the {opened.command} block has no end")
+        if not grown:
+            return printed
+
+
+def zeroed(line, number, scope):
+    """The line with each read of a net that the candidate lacks as 0."""
+    def zero(match):
+        nodes = match.group(1).split(",")
+        absent = [each for node in nodes for each in scope.absent(node)]
+        if absent and len(absent) < sum(len(scope.nodes(node)) for node in nodes):
+            raise StudyError(f"deck line {number + 1} reads {match.group(0)}, which reaches a net that the "
+                             "candidate lacks only for some values of its variables")
+        return "0" if absent else match.group(0)
+
+    return re.sub(NODE_READ, zero, line, flags=re.IGNORECASE)
+
+
+def fitted(deck_text, nets):
+    """The deck fitted to the candidate's nets, and the figures that it can no longer give.
 
     The benches steer the second cut's inner nodes by name. A nodeset on a net
-    that a candidate does not have stops ngspice, so it is dropped, and a value
-    read from such a net in the control code reads 0 instead.
+    that a candidate does not have stops ngspice, so it is dropped. A read of
+    such a net in the control code reads 0 instead, and each figure that
+    depends on it is printed as a note without a value, so that signoff
+    records none. lost maps each such figure to the absent nets it reads.
     """
-    def absent(node):
-        match = re.fullmatch(r"xdut[0-9]*\.(\S+)", node.lower())
-        return bool(match) and match.group(1) not in nets
+    lines = deck_text.splitlines()
+    scope = Scope.of(nets, lines)
+    inside = False
+    for number, line in enumerate(lines[1:], start=1):
+        command = line.split()[0].lower() if line.split() else ""
+        if command in (".control", ".endc"):
+            inside = command == ".control"
+        elif command == ".nodeset":
+            terms = re.findall(r"v\(([^)]*)\)\s*=\s*(\{[^}]*\}|\S+)", line, flags=re.IGNORECASE)
+            kept = [f"v({node})={value}" for node, value in terms if not scope.absent(node)]
+            lines[number] = ".nodeset " + " ".join(kept) if kept else None
+        elif not inside and not command.startswith("*"):
+            # A bare inner net on an element line would make a new node, so
+            # we stop rather than guess.
+            for match in re.finditer(r"(?<![\w@.])xdut[0-9]*\.\w+", line, flags=re.IGNORECASE):
+                if scope.absent(match.group(0)):
+                    raise StudyError(f"deck line {number + 1} reaches {match.group(0)}, which the candidate "
+                                     "lacks, outside the control code")
+    netlist, control = deck_steps(lines, scope)
 
-    lines = []
-    for line in deck_text.splitlines():
-        if not line.lower().startswith(".nodeset"):
-            lines.append(re.sub(r"v\((xdut[0-9]*\.[^)]*)\)", lambda match: "0" if absent(match.group(1)) else match.group(0),
-                                line, flags=re.IGNORECASE))
+    lost = {}
+    printed = spread(netlist + control)
+    for number, step in enumerate(control, start=len(netlist)):
+        line = lines[step.line]
+        indent = line[:len(line) - len(line.lstrip())]
+        gone = [(name, nodes) for name, nodes in printed.get(number, ()) if nodes]
+        if not gone:
+            lines[step.line] = zeroed(line, step.line, scope)
             continue
-        terms = re.findall(r"v\(([^)]*)\)\s*=\s*(\{[^}]*\}|\S+)", line, flags=re.IGNORECASE)
-        kept = [f"v({node})={value}" for node, value in terms if not absent(node)]
-        if kept:
-            lines.append(".nodeset " + " ".join(kept))
-    return "\n".join(lines) + "\n"
+        notes = []
+        for name, nodes in gone:
+            lost[name] = sorted(set(lost.get(name, ())) | nodes)
+            notes.append(f'{indent}echo "no value of {name}, it reads {" and ".join(sorted(nodes))}, '
+                         'which the candidate lacks"')
+        if step.command in ("meas", "measure"):
+            notes.insert(0, f"{indent}let {step.figures[0][0]} = 0")
+        elif step.command == "print":
+            names = {name for name, _ in gone}
+            words = [word for word in line.split()[1:] if word not in names]
+            if words:
+                notes.insert(0, f"{indent}print {' '.join(words)}")
+        lines[step.line] = "\n".join(notes)
+    return Fitted("\n".join(line for line in lines if line is not None) + "\n", lost)
+
+
+def fit_deck(deck_text, nets):
+    """The deck fitted to the candidate's nets (see fitted)."""
+    return fitted(deck_text, nets).text
 
 
 # CONFIGURATION
@@ -234,29 +579,17 @@ def simulate(config, bench, candidate):
     return run_folder(done.stdout), log
 
 
-def study_candidate(candidate, output):
-    folder = output / candidate.name
-    folder.mkdir(parents=True, exist_ok=True)
-    nets = netlist_nets(candidate.netlist.read_text())
-    decks = {}
-    for bench, deck in BENCHES.items():
-        try:
-            text = Path(deck).read_text()
-        except OSError as error:
-            raise StudyError(f"cannot read the {bench} deck {deck}: {error}") from error
-        decks[bench] = folder / f"{bench}.spice"
-        decks[bench].write_text(fit_deck(text, nets))
-    config = folder / "study.toml"
-    config.write_text(configuration(candidate, decks=decks))
-
-    values = []
-    for bench in BENCHES:
-        runs, log = simulate(config, bench, candidate)
-        (folder / f"{bench}.log").write_text(log)
-        values += read_values(runs / "values.csv")
-
+def summary(candidate, values, lost):
+    """The candidate's worst value of each figure, or the reason it has none."""
     result = {"name": candidate.name, "vcm": candidate.vcm, "about": candidate.about, "figures": {}}
     for figure in FIGURES:
+        if figure.figure in lost:
+            nodes = lost[figure.figure]
+            result["figures"][figure.key] = {
+                "error": f"no value: it reads {' and '.join(nodes)}, which candidate {candidate.name} lacks",
+                "lacks": sorted({node.split(".", 1)[1] for node in nodes}),
+            }
+            continue
         try:
             corner, value = worst(figure, values)
         except StudyError as error:
@@ -266,6 +599,34 @@ def study_candidate(candidate, output):
             "value": value, "corner": corner, "unit": figure.unit, "met": meets(figure, value),
         }
     return result
+
+
+def study_candidate(candidate, output):
+    folder = output / candidate.name
+    folder.mkdir(parents=True, exist_ok=True)
+    nets = netlist_nets(candidate.netlist.read_text())
+    decks, lost = {}, {}
+    for bench, deck in BENCHES.items():
+        try:
+            text = Path(deck).read_text()
+        except OSError as error:
+            raise StudyError(f"cannot read the {bench} deck {deck}: {error}") from error
+        try:
+            fit = fitted(text, nets)
+        except StudyError as error:
+            raise StudyError(f"cannot fit the {bench} deck {deck} to {candidate.name}: {error}") from error
+        decks[bench] = folder / f"{bench}.spice"
+        decks[bench].write_text(fit.text)
+        lost.update({f"{bench}.{name}": nodes for name, nodes in fit.lost.items()})
+    config = folder / "study.toml"
+    config.write_text(configuration(candidate, decks=decks))
+
+    values = []
+    for bench in BENCHES:
+        runs, log = simulate(config, bench, candidate)
+        (folder / f"{bench}.log").write_text(log)
+        values += read_values(runs / "values.csv")
+    return summary(candidate, values, lost)
 
 
 # TABLE
@@ -284,7 +645,7 @@ COLUMNS = (
 
 def cell(entry):
     if "error" in entry:
-        return "no value"
+        return f"no value (lacks {', '.join(entry['lacks'])})" if entry.get("lacks") else "no value"
     text = f"{entry['value']:.4g}"
     if entry["corner"] not in ("tt",) or not entry["met"]:
         text += f" {entry['corner']}"
@@ -431,8 +792,8 @@ def main(argv=None):
     (output / "table.rst").write_text(text)
     print(text, end="")
     print("\n".join(f"{name} = {value:.4g}" for name, value in figures.items()))
-    missing = [f"{result['name']}.{key}" for result in results
-               for key, entry in result["figures"].items() if "error" in entry]
+    missing = [f"{result['name']}.{key}" + (f" (lacks {', '.join(entry['lacks'])})" if entry.get("lacks") else "")
+               for result in results for key, entry in result["figures"].items() if "error" in entry]
     if missing:
         print("study: no value of " + ", ".join(missing), file=sys.stderr)
         return 1

@@ -1,6 +1,9 @@
 import math
+import os
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -36,6 +39,10 @@ LEAST = Figure("margin", "loop.pm_deg", "deg", "least", 55)
 GREATEST = Figure("inner", "cmfb.inner_db", "dB", "greatest", 0)
 FARTHEST = Figure("powerup", "powerup.cm_err_mv", "mV", "farthest", 20)
 AT_TT = Figure("supply", "supply.idd_ua", "uA", "greatest", 380, ("tt",))
+
+# The bench's block stands in for a candidate that lacks n1p.
+ABSENT_NET = Path(__file__).parent / "cases" / "absent_net.spice"
+WITHOUT_N1P = {"vdd", "vss", "outp", "m"}
 
 
 # CANDIDATES
@@ -240,8 +247,106 @@ def test_nodesets_on_present_nets_are_kept_whole():
 
 
 def test_reads_of_absent_block_nets_become_zero():
-    deck = "let m_zero = v(xdut.m)\nlet n1p_zero = v(xdut.n1p)\n.nodeset v(xdut2.m)=1 v(xdut2.n1p)=2\n"
+    deck = ("* bench\n.nodeset v(xdut2.m)=1 v(xdut2.n1p)=2\n.control\n"
+            "let m_zero = v(xdut.m)\nlet n1p_zero = v(xdut.n1p)\n.endc\n")
     fitted = study.fit_deck(deck, {"n1p"})
     assert ".nodeset v(xdut2.n1p)=2\n" in fitted
     assert "let m_zero = 0\n" in fitted
     assert "let n1p_zero = v(xdut.n1p)\n" in fitted
+
+
+def test_figures_that_read_an_absent_net_have_no_value():
+    fitted = study.fitted(ABSENT_NET.read_text(), WITHOUT_N1P)
+    assert fitted.lost == {name: ["xdut.n1p"] for name in ("direct_v", "through_let", "through_if", "n1p_mid")}
+    assert 'echo "no value of through_let, it reads xdut.n1p, which the candidate lacks"\n' in fitted.text
+    assert "let n1p_mid = 0\n" in fitted.text
+    assert "let n1p_zero = 0\n" in fitted.text
+
+
+def test_figures_that_do_not_read_an_absent_net_keep_their_lines():
+    fitted = study.fitted(ABSENT_NET.read_text(), WITHOUT_N1P)
+    assert 'echo "kept_v = $&kept_v"\n' in fitted.text
+    assert "meas dc outp_mid find v(outp) at=3.1\n" in fitted.text
+    assert "print kept_v\n" in fitted.text
+
+
+def test_a_candidate_with_every_net_keeps_the_deck_whole():
+    text = ABSENT_NET.read_text()
+    fitted = study.fitted(text, WITHOUT_N1P | {"n1p"})
+    assert fitted.text == text
+    assert fitted.lost == {}
+
+
+def test_a_fitted_deck_runs_and_prints_no_lost_figure(tmp_path):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed, so the fitted deck cannot be run")
+    deck = tmp_path / "fitted.spice"
+    deck.write_text(study.fit_deck(ABSENT_NET.read_text(), WITHOUT_N1P))
+    # An empty HOME keeps a user's .spiceinit away from ngspice.
+    done = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=60, cwd=tmp_path,
+                          env={**os.environ, "HOME": str(tmp_path)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    printed = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout))
+    assert set(printed) == {"kept_v", "outp_mid"}, done.stdout
+    assert float(printed["kept_v"]) == pytest.approx(0.66)
+
+
+def test_a_parameter_that_only_steers_a_dropped_nodeset_loses_nothing():
+    deck = ("* bench\n.param start=1\n.nodeset v(xdut.n1p)={start}\nR1 a 0 1k\n.control\nop\n"
+            "let zero = v(xdut.n1p)\nalterparam start = $&zero\nreset\nop\nlet kept = v(a)\n"
+            'echo "kept = $&kept"\n.endc\n')
+    assert study.fitted(deck, {"m"}).lost == {}
+    used = deck.replace("R1 a 0 1k", "R1 a 0 {start}")
+    assert study.fitted(used, {"m"}).lost == {"kept": ["xdut.n1p"]}
+
+
+def test_a_variable_named_through_another_carries_the_absent_net():
+    deck = ("* bench\nR1 a 0 1k\n.control\nop\nlet zero = v(xdut.n1p)\nset case = n1p\n"
+            'set {$case}_zero = "$&zero"\nlet start = $n1p_zero\necho "start = $&start"\n.endc\n')
+    assert study.fitted(deck, {"m"}).lost == {"start": ["xdut.n1p"]}
+
+
+def bench(control):
+    return f"* bench\nR1 a 0 1k\n.control\nop\n{control}\n.endc\n"
+
+
+@pytest.mark.parametrize("deck", [
+    bench("wrdata out.txt v(outp)"),
+    bench("if 1\nlet a = 1"),
+    bench("let a = 1\nend"),
+    bench("else\nlet a = 1"),
+    bench("print a+b"),
+    bench("let a 1"),
+    bench("foreach node $nodes\nlet a = v(xdut.$node)\nend"),
+    bench("+ let a = 1"),
+    "* bench\n.control\nop\n",
+])
+def test_a_deck_that_the_study_cannot_follow_fails(deck):
+    with pytest.raises(StudyError):
+        study.fitted(deck, {"m"})
+
+
+@pytest.mark.parametrize("line", ["IINJECT 0 xdut.n1p DC 0", "E1 copy 0 vol='v(xdut.n1p)'"])
+def test_a_deck_that_reaches_an_absent_net_outside_its_control_code_fails(line):
+    with pytest.raises(StudyError, match="outside the control code"):
+        study.fitted(f"* bench\n{line}\n", {"m"})
+
+
+def test_a_lost_figure_is_recorded_with_its_reason():
+    candidate = study.Candidate("narrow", Path("narrow.spice"), 2.0, "no node 1")
+    values = [("margin", "tt", 63.5), ("inner", "tt", -8.6)]
+    result = study.summary(candidate, values, {"loop.pm_deg": ["xdut.n1p", "xdut2.n1p"]})
+    assert result["figures"]["margin"] == {
+        "error": "no value: it reads xdut.n1p and xdut2.n1p, which candidate narrow lacks", "lacks": ["n1p"]}
+    assert result["figures"]["inner"]["value"] == -8.6
+
+
+def test_table_names_the_net_that_a_candidate_lacks():
+    results = [{
+        "name": "narrow", "vcm": 2.0,
+        "figures": {key: {"value": 1.0, "corner": "tt", "unit": "", "met": True} for key, _ in study.COLUMNS},
+    }]
+    results[0]["figures"]["margin"] = {"error": "no value: it reads xdut.n1p, which candidate narrow lacks",
+                                       "lacks": ["n1p"]}
+    assert "no value (lacks n1p)" in study.table(results)
