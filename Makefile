@@ -1,5 +1,9 @@
+# Only the targets that run the PDK's tools need PDK_ROOT
+KIT_GOALS := $(filter-out test clean,$(or $(MAKECMDGOALS),all))
+ifneq ($(KIT_GOALS),)
 ifndef PDK_ROOT
-$(error PDK_ROOT is not set. It must name the folder that holds sky130A)
+$(error PDK_ROOT is not set, and $(KIT_GOALS) needs it. It must name the folder that holds sky130A)
+endif
 endif
 
 KIT := $(PDK_ROOT)/sky130A/libs.tech

@@ -30,7 +30,7 @@ Serious findings
    * - R3
      - CMFB loop ten times faster than the differential loop.
      - serious
-     - The CMFB steers a degenerated trim slice of about one ninth of the load current, and the loads sit on a fixed bias. Its crossing is now below the differential one, but on the extracted block its margin is near zero at zero input (-11.4 to 2.6 degrees in run 1) and negative at full scale. We found the cause: the output conductance of the feedback pair's tails feeds the output common mode back into node 1 with a positive loop gain of about 15, which the CMFB must overcome. Not fixed in this cut.
+     - The CMFB steers a degenerated trim slice of about one ninth of the load current, and the loads sit on a fixed bias. Its crossing is now below the differential one, but on the extracted block its margin is near zero at zero input (-11.4 to 2.6 degrees in run 1) and negative at full scale. We found the cause: the output conductance of the feedback pair's tails feeds the output common mode back into node 1 with a positive loop gain of about 15, which the CMFB must overcome. That gain is an estimate from the schematic's operating point (note "The fdda block, first cut", section "What the first cut shows"). Not fixed in this cut.
      - cmfb bench (Tian probe between CMS and CMX at zero and plus and minus 1 V input), binding row cm_phase_margin: -30.6 degrees at tt, -20.1 at ss_hot and -37.1 at ff_cold in run 1, worst of the three inputs, with crossings of 5.1 to 8.6 MHz. Held on fdda:spec:cm_phase_margin.
    * - R4
      - The prediction checks could not catch a factor of 2.
@@ -40,13 +40,13 @@ Serious findings
    * - R5
      - Unit capacitor sized in capacitive-DAC LSBs.
      - serious
-     - DNL is counted in converter LSBs, with the capacitive step weighted by 2^(N-Nc). The report gives the capacitive-DAC figure beside it and never sizes by it. For the proof block that figure's unit is 15.0 fF, whose 3 sigma DNL is about 16 converter LSBs.
+     - DNL is counted in converter LSBs, with the capacitive step weighted by 2^(N-Nc). The report gives the capacitive-DAC figure beside it and never sizes by it. For the proof block that figure's unit is 15.0 fF, whose 3 sigma DNL is about 16 converter LSBs (note "The equation engine", section "The proof block").
      - ``tests/test_equations.py`` (the weight), and ``tests/test_unit_capacitor.py``, whose Monte Carlo at the unit sized in capacitive-DAC LSBs finds 3 sigma of 0.5 capacitive-DAC LSB and 2^(N-Nc) times that in converter LSBs.
    * - R6
      - A Monte Carlo at the exact boundary is decided by its seed.
      - serious
      - 20,000 samples with a fixed seed, judged by the upper 95 percent bound of 3 sigma. The unit is sized 2.5 percent below the limit and rounded up on the MIM grid, and the report states the margin that remains.
-     - ``tests/test_unit_capacitor.py``: at the sized unit the bound is below 0.5 LSB for both schemes, a unit 5 percent below the boundary fails, and ``nil-settle dnl --unit`` exits 1 at that unit and 0 at 5 percent above.
+     - ``tests/test_unit_capacitor.py``: at the sized unit the bound is below 0.5 LSB for both schemes, a unit 5 percent below the boundary fails, and ``nil-settle dnl --unit`` exits 3 at that unit and 0 at 5 percent above.
    * - R7
      - Sized at tt, the block misses settling at ss_hot.
      - serious
@@ -55,7 +55,7 @@ Serious findings
    * - R8
      - One Tian probe cannot measure the differential loop.
      - serious
-     - The loop bench breaks both feedback wires with a Tian probe each, in antiphase. Voltage injection alone read 6 degrees high on a macromodel that loads the FB pins, so the bench keeps the current injection too.
+     - The loop bench breaks both feedback wires with a Tian probe each, in antiphase. Voltage injection alone read 6 degrees high on a macromodel that loads the FB pins, so the bench keeps the current injection too. The macromodel is ``tests/cases/two_pole.spice``, whose comments record that reading. The run with voltage injection alone is not kept in the project.
      - ``tests/test_loop_bench.py``: two-pole macromodel with its margin worked out in closed form (60.07 degrees measured as 60.07), a model 8 degrees lower that must not pass, and a wrong operating point that must void the run.
    * - R9
      - Second pole without node 1, and Cc of 0.2 pF fails the margin.
@@ -113,20 +113,20 @@ Second review of the plan
      - Covered by
    * - 1
      - The block latches with both outputs at 0 V on power-up.
-     - Held. In a schematic run at tt, the first start-up circuit freed the latch but threw the outputs to VDD, and the common mode then cycled from rail to rail. The start-up switches now lie across the feedback devices, so they hand the starved device's tail current back to node 1 and cannot overshoot. XR_CM is longer and the CMFB mirror devices smaller. In the power-up study (plain ngspice on the schematic) the common mode then comes within 20 mV of VCM in 4.8 us or less at every corner, for ramps of 0.1, 1 and 10 us. On the extracted block it still oscillates after power-up, for the CMFB margin under R3.
+     - Held. In a schematic run at tt, which the project does not keep, the first start-up circuit freed the latch but threw the outputs to VDD, and the common mode then cycled from rail to rail. The start-up switches now lie across the feedback devices, so they hand the starved device's tail current back to node 1 and cannot overshoot. XR_CM is longer and the CMFB mirror devices smaller. In the power-up study, a set of plain ngspice runs on the schematic that the project does not keep, the common mode then comes within 20 mV of VCM in 4.8 us or less at every corner, for ramps of 0.1, 1 and 10 us. On the extracted block it still oscillates after power-up, for the CMFB margin under R3.
      - Power-up bench in signoff at every corner, the block's own row powerup (a stretch row in run 1, binding since): -1,863 mV at tt, -1,860 mV at ss_hot and -1,862 mV at ff_cold in run 1. Still open, held on fdda:spec:powerup.
    * - 2
      - The settle bench passes a clipped or stuck output.
      - Held for the plan's bench. The settle bench now also compares each final differential output with the applied input. Beyond 8 mV (the offset limit plus 2 mV of gain error) it prints settled = 0 and the deviation as error_uv.
-     - The settle bench, checked in a private run on a behavioural stand-in that clips (settled = 0, error_uv of 400,000).
+     - The settle bench, checked once on a behavioural stand-in that clips (settled = 0, error_uv of 400,000). The project keeps neither the stand-in nor that run, and no test repeats it.
    * - 3
      - The unit capacitor is sized with a constant sigma_c, while MIM mismatch scales with area.
      - Held for the plan. The tool sizes Co and draws the Monte Carlo by the area law, from the kit's MIM mismatch (2.8 percent um). The paper's constant-sigma_c unit and its sqrt(2) ratio are reported beside it, and the area law's ratio is 2.
      - ``tests/test_equations.py`` (both ratios, exactly) and ``tests/test_unit_capacitor.py``. The note "The equation engine" gives the figures.
    * - 4
      - The tool can size a DAC far larger than the load its driver is sized for.
-     - Held, and it holds for the proof block itself. The tool compares 2^Nc Co with its bottom-plate parasitic against Ct and stops with both values named. For the proof block's dual DAC that is 2.08 nF against 2 pF.
-     - ``tests/test_size.py``: a load 0.1 percent above the DAC passes and 0.1 percent below stops, and the proof block's command exits 1 naming both values. The sizing of the block by the tool waits on it (nil-settle:tool:sizing).
+     - Held, and it holds for the proof block itself. The tool compares 2^Nc Co with its bottom-plate parasitic against Ct and stops with both values named. For the proof block's dual DAC that is 2.08 nF against 2 pF (note "The equation engine", section "The proof block").
+     - ``tests/test_size.py``: a load 0.1 percent above the DAC passes and 0.1 percent below stops, and the proof block's command exits 3 naming both values. The sizing of the block by the tool waits on it (nil-settle:tool:sizing).
 
 Review of the second cut
 ------------------------
@@ -231,7 +231,7 @@ Run 1
 Run 1 is the CI run of commit ab94fe2, ``bash .ci/run`` in a clean clone with an empty HOME. It builds every view from source and runs ``signoff run signoff/fdda.toml`` whole. It took 33 minutes on 8 cores, of which the spec check took 1,970 s.
 
 - DRC, LVS with device sizes and extraction passed. The layout's bounding box is 68,861 um2, against the 40,000 um2 of the area stretch row.
-- The benches ran on the extracted netlist with wiring capacitance (3.2 pF in all). An RC extraction in a trial run gave 46,806 wire resistors, which we leave for a later cut.
+- The benches ran on the extracted netlist with wiring capacitance (3.2 pF in all). An RC extraction in a trial run, which the project does not keep, gave 46,806 wire resistors. We left them for a later cut (note "The fdda block with wire resistance").
 - The verdict was SIGNOFF OPEN, with every miss on ``signoff/pending``.
 
 Nominal figures on the extracted block:
@@ -259,7 +259,7 @@ The supply current (344.3 uA at tt against 400 uA), the output common-mode error
 Settle bench accuracy
 ---------------------
 
-The full-scale step does not settle on this cut, so we checked the bench's tolerances with steps of 0.5 V differential. We ran the bench's deck with that one change on the schematic at tt, in plain ngspice.
+The full-scale step does not settle on this cut, so we checked the bench's tolerances with steps of 0.5 V differential. We ran the bench's deck with that one change on the schematic at tt, in plain ngspice. The project does not keep these runs.
 
 ======================================  ===========  ==========  ==========  ========
 Settings                                error (uV)   t (ns)      SR (V/us)   run time

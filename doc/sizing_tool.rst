@@ -11,27 +11,35 @@ Two commands use it:
 Inputs
 ------
 
-Every input is required. A missing, garbled or out-of-range input stops the tool with a message that names it, and nothing is written. There is no default, so a file without the mismatch input fails rather than sizing with an assumed one.
+Every input is required. A missing, garbled or out-of-range input stops the tool with a message that names the file and the input, and nothing is printed or written. There is no default, so a file without the mismatch input fails rather than sizing with an assumed one. ``nil-settle size --help`` lists the same keys and ranges.
 
 ======================================  ==========  ==============================  ===========
 Input                                   Symbol      Range                           fdda.toml
 ======================================  ==========  ==============================  ===========
 ``converter.resolution``                N           whole, 2 to 20                  12
 ``converter.capacitive_bits``           Nc          whole, 1 to N                   7
-``converter.conversion_rate`` (S/s)     fs          above 0                         6.5e6
-``converter.full_scale`` (Vpp)          VFS         above 0                         2.0
-``converter.load`` (F per side)         Ct          above 0                         2e-12
+``converter.conversion_rate`` (S/s)     fs          above 0, at most 10e9           6.5e6
+``converter.full_scale`` (Vpp)          VFS         above 0, at most 10             2.0
+``converter.load`` (F per side)         Ct          above 0, at most 100e-9         2e-12
 ``converter.scheme``                                conventional or dual            dual
 ``driver.effective_voltage`` (V)        Veff        above 0, at most 1              0.2
 ``driver.slew_budget``                  ks          above 0, below 1                0.25
 ``capacitor.mismatch``                  sigma/C     above 0, below 1                2.807e-3
-``capacitor.reference_unit`` (F)        Cref        above 0                         206.6e-15
+``capacitor.reference_unit`` (F)        Cref        above 0, at most 100e-9         206.6e-15
 ``capacitor.bottom_plate``                          at least 0, below 1             0.0062
 ======================================  ==========  ==============================  ===========
 
 The capacitor inputs of the proof block come from the kit. Its MIM model draws a mismatch of 2.8 percent um over the square root of the drawn area, so a 10 um square unit (9.975 um after the etch bias) has 0.2807 percent at 206.6 fF. The bottom plate's parasitic is the metal 3 area capacitance to substrate in Magic's extraction rules (12.37 aF/um2) over the MIM's 2.0 fF/um2. ``tests/test_size.py`` reads these constants back from the kit's model files.
 
-Veff and ks are design choices. The first cut's pair devices run at a gm/ID of about 11, close to the 0.2 V we give.
+The upper bounds come from the physics of a SAR converter on this kit:
+
+- No SAR converter has run above 10 GS/s in one channel.
+- Each side of the differential full scale swings within the 5 V of the kit's thick-oxide devices, so VFS is at most 10 V.
+- 100 nF of the kit's MIM would cover 50 mm2 of die. The same bound holds the sized unit, and a unit above it stops the tool with the inputs it follows from.
+
+Within these ranges an extreme value can still drive a figure out of the range of a float, for example a slew budget of 1e-310. Any such figure stops the tool with a message that names the figure and the inputs it follows from, the one farthest from 1 first, and nothing is printed or written.
+
+Veff and ks are design choices. The first cut's pair devices run at a gm/ID of about 11, close to the 0.2 V we give. That figure comes from the first cut's operating points at tt, plain ngspice runs that the project does not keep (note "The fdda block, first cut", section "Sizing from the budgets").
 
 Equations
 ---------
@@ -39,7 +47,7 @@ Equations
 - Sampling window. ts is Tc/(N+1) for the conventional hybrid and Tc for the dual DAC.
 - Loop bandwidth. The requirement's bound is omega = ln(2^(N+1))/ts, and GBW = omega/2 pi. The paper's It,SR spends a share ks of the same window slewing, so the report also gives the bound with the slew share, omega/(1 - ks).
 - Slew rate. SR crosses one side's full-scale step, VFS/2, within ks ts.
-- Tail current. It,GBW = Veff Ct omega/2 (Eq. (3) of Section II-D) at the bound with the slew share, It,SR = SR Ct, and It is the larger of the two.
+- Tail current. It,GBW = Veff (2 Ct) omega/2, which is Eq. (3) of Section II-D with Ct read as the load of both sides. The tool takes it at the bound with the slew share. It,SR = SR Ct, and It is the larger of the two. The report prints It,GBW at both bounds and says which one It uses.
 - Unit capacitor. The worst-case DNL sigma is 2^(N-Nc) sqrt(2^Nc) sigma_u for one DAC and 2^(N-Nc) sqrt(2^(Nc+1)) sigma_u for the dual DAC, in converter LSBs. With Nc = N these are Eqs. (1) and (2) of Section II-B.
 
 The paper prints It,SR as SR/Ct (Eq. (4) of Section II-D). That has the units of A/F2, not of a current. ``tests/test_equations.py`` carries the units through sympy and shows both this and that SR Ct is a current. The plan gives the printed form's units as A/(s F2), which has one second too many.
@@ -53,7 +61,24 @@ We size the unit by the area law that the kit's MIM follows, sigma_u = (sigma/C)
 
 The boundary unit gives 3 sigma DNL of exactly 0.5 LSB. We size five standard errors of a 20,000-sample sigma estimate (2.5 percent) below the limit and round the square MIM's side up to the 5 nm grid, at least the 1 um of rule capm.1. The Monte Carlo's upper 95 percent bound lies 1.645 standard errors above its estimate, so the sized unit passes unless the estimate falls 3.3 standard errors high. The report gives the margin that remains, and the unit that sizing in capacitive-DAC LSBs would give (design review R5).
 
-After sizing, the tool compares the DAC of the chosen scheme, 2^Nc Co with its bottom plate, with Ct. A DAC larger than the load stops the tool with an error that names both values. The JSON report is still written, with the reason under ``stop``, and the exit status is 1.
+After sizing, the tool compares the DAC of the chosen scheme, 2^Nc Co with its bottom plate, with Ct. A DAC larger than the load stops the tool with an error that names both values. The JSON report is still written, with the reason under ``stop``, and the exit status is 3. The report marks the chosen scheme's columns.
+
+Exit statuses
+-------------
+
+Every command gives one of these, and ``nil-settle --help`` lists them:
+
+======  ==============================================================
+Status  Meaning
+======  ==============================================================
+0       done
+1       the tool crashed, with a Python traceback
+2       an input, option or output folder is wrong, and nothing is printed or written
+3       stopped on a design limit, with the report written
+4       a simulation or a check of the device tables failed
+======  ==============================================================
+
+Python gives 1 for an uncaught exception, so a stop on a design limit has a status of its own. ``dnl`` stops with 3 when a scheme's upper bound is not below the DNL limit. The output folder is tried before anything is printed. A path that is a file, lies under a file or sits where no file can be made stops the tool with 2.
 
 The proof block
 ---------------
@@ -86,16 +111,16 @@ Like Eqs. (1) and (2), the model counts each threshold against the nominal unit.
 
 The run of ``nil-settle dnl designs/fdda.toml`` at commit 84ebc53, each scheme at its own sized unit:
 
-=====================================  ============  ============
-Figure                                 conventional  dual
-=====================================  ============  ============
-unit                                   8.07 pF       16.1 pF
-3 sigma, closed form                   0.4878 LSB    0.4878 LSB
-3 sigma, Monte Carlo                   0.4857 LSB    0.4910 LSB
-upper 95 percent bound                 0.4898 LSB    0.4951 LSB
-worst transition                       code 63 to 64 DAC1 code 127 to DAC2 code 127
-3 sigma, each DAC against its total    0.4857 LSB    0.3462 LSB
-=====================================  ============  ============
+=====================================  ==============  ==============================
+Figure                                 conventional    dual
+=====================================  ==============  ==============================
+unit                                   8.07 pF         16.1 pF
+3 sigma, closed form                   0.4878 LSB      0.4878 LSB
+3 sigma, Monte Carlo                   0.4857 LSB      0.4910 LSB
+upper 95 percent bound                 0.4898 LSB      0.4951 LSB
+worst transition                       code 63 to 64   DAC1 code 127 to DAC2 code 127
+3 sigma, each DAC against its total    0.4857 LSB      0.3462 LSB
+=====================================  ==============  ==============================
 
 Taken against its own total, the dual DAC loses its sqrt(2). The full-scale transitions across the two DACs then carry almost no error, and the worst transition is mid-scale inside one DAC, as in a single DAC. The sqrt(2) of Eq. (2) is therefore a property of the paper's model, which leaves out the common gain of each DAC. We keep sizing by the paper's model, which is the safer one, and report the other beside it.
 
@@ -108,6 +133,7 @@ Test file                         What it holds
 ``tests/test_equations.py``       the dual DAC relaxes the bandwidth by exactly N+1 for every N, the dual unit is exactly sqrt(2) (paper) or 2 (area law) larger at equal yield, It takes the larger term in both orders, and the units of SR Ct and SR/Ct
 ``tests/test_inputs.py``          a value just past each range limit, each missing input, the missing mismatch input, garbled values, unknown keys and unreadable files
 ``tests/test_size.py``            the driver figures against a hand calculation, the MIM grid and the kit's constants, the stop just past the load, and the command's output and exit status
+``tests/test_cli.py``             the exit statuses, output folders that cannot be written, non-finite figures, messages that name the file and option, ``make test`` without PDK_ROOT, the specification from another folder, and the help
 ``tests/test_dnl.py``             the Monte Carlo against both closed forms, its worst transitions, seed, bound and input checks
 ``tests/test_unit_capacitor.py``  the sized unit passes by its upper bound and a unit 5 percent below the boundary fails (design review R6), and the unit sized in capacitive-DAC LSBs misses by 2^(N-Nc) (R5)
 ================================  ==============================================================

@@ -1,18 +1,34 @@
 import argparse
 import json
+import math
 import os
 import sys
+import tempfile
+import textwrap
 from dataclasses import asdict
 from pathlib import Path
 
 from . import dnl, kit, mismatch, pair, sizing, tables
 from .equations import DNL_LIMIT, SCHEMES
-from .inputs import InputError, load
+from .inputs import MAX_CAPACITANCE, InputError, described, load
 from .sizing import format_value as show
 
+# EXIT STATUSES
+# Python itself exits with 1 on an uncaught exception, so 1 is left to crashes.
 INPUT_ERROR = 2
-STOPPED = 1
-FAILED = 1
+STOPPED = 3
+FAILED = 4
+
+EXIT_STATUSES = f"""exit statuses:
+  0  done
+  1  the tool crashed (a Python traceback follows)
+  {INPUT_ERROR}  an input, option or path is wrong; nothing is printed or written
+  {STOPPED}  stopped on a design limit; the report is written and names it
+  {FAILED}  a simulation or a check of the tables failed"""
+
+# Past a million samples the sigma's standard error is below 0.1 percent, and
+# more only costs time and memory.
+MAX_SAMPLES = 1_000_000
 
 
 # SIZE
@@ -38,15 +54,17 @@ def size_lines(report):
         ("It,GBW at the requirement's bound", "tail_current_for_bandwidth_required", "A"),
         ("It,GBW with the slew share", "tail_current_for_bandwidth", "A"),
         ("It,SR = SR x Ct", "tail_current_for_slew", "A"),
-        ("It = max(It,GBW, It,SR)", "tail_current", "A"),
+        ("It = max(It,GBW slew share, It,SR)", "tail_current", "A"),
     )
-    lines.append(f"{'Driver':36} {'conventional':>14} {'dual':>14}")
+    heads = [f"{scheme} (chosen)" if scheme == inputs["scheme"] else scheme for scheme in SCHEMES]
+    lines.append(f"{'Driver':36} {heads[0]:>21} {heads[1]:>21}")
     for label, key, unit in rows:
         scale = 1e-6 if unit == "V/us" else 1
         cells = [show(scale * report["schemes"][s]["driver"][key], unit) for s in SCHEMES]
-        lines.append(f"{label:36} {cells[0]:>14} {cells[1]:>14}")
+        lines.append(f"{label:36} {cells[0]:>21} {cells[1]:>21}")
     setters = [report["schemes"][s]["driver"]["tail_current_set_by"] for s in SCHEMES]
-    lines.append(f"{'It set by':36} {setters[0]:>14} {setters[1]:>14}")
+    lines.append(f"{'It set by':36} {setters[0]:>21} {setters[1]:>21}")
+    lines.append("It takes It,GBW with the slew share, the bound that leaves ks of the window for slewing.")
     lines.append("")
 
     rows = (
@@ -61,7 +79,7 @@ def size_lines(report):
         ("paper's constant sigma_c, boundary", "unit_paper", "boundary", "F"),
         ("paper's constant sigma_c, on the grid", "unit_paper", "unit", "F"),
     )
-    lines.append(f"{'Unit capacitor (area law)':36} {'conventional':>14} {'dual':>14}")
+    lines.append(f"{'Unit capacitor (area law)':36} {heads[0]:>21} {heads[1]:>21}")
     for label, part, key, unit in rows:
         cells = []
         for scheme in SCHEMES:
@@ -72,7 +90,7 @@ def size_lines(report):
                 cells.append(f"{value:.4f}")
             else:
                 cells.append(show(value, unit))
-        lines.append(f"{label:36} {cells[0]:>14} {cells[1]:>14}")
+        lines.append(f"{label:36} {cells[0]:>21} {cells[1]:>21}")
 
     area = [report["schemes"][s]["unit"]["boundary"] for s in SCHEMES]
     paper = [report["schemes"][s]["unit_paper"]["boundary"] for s in SCHEMES]
@@ -85,11 +103,12 @@ def size_lines(report):
 
 
 def run_size(arguments):
+    output = writable(arguments.output) / f"{Path(arguments.inputs).stem}.json"
     inputs = load(arguments.inputs)
     report = sizing.size(inputs)
+    finite(report, arguments.inputs)
     print("\n".join(size_lines(report)))
 
-    output = Path(arguments.output) / f"{Path(arguments.inputs).stem}.json"
     write_json(output, report)
     print(f"report: {output}")
 
@@ -101,15 +120,26 @@ def run_size(arguments):
 
 # DNL
 def run_dnl(arguments):
+    output = writable(arguments.output) / f"{Path(arguments.inputs).stem}.json"
     inputs = load(arguments.inputs)
-    if arguments.unit is not None and not arguments.unit > 0:
-        raise InputError(f"--unit is {arguments.unit}; it must be above 0")
-    if arguments.samples < 2:
-        raise InputError(f"--samples is {arguments.samples}; it must be at least 2")
+    unit = arguments.unit
+    if unit is not None and not (math.isfinite(unit) and 0 < unit <= MAX_CAPACITANCE):
+        raise InputError(f"--unit is {unit}; it must be a capacitance above 0 and at most {MAX_CAPACITANCE:g} F")
+    if not 2 <= arguments.samples <= MAX_SAMPLES:
+        raise InputError(f"--samples is {arguments.samples}; it must be 2 to {MAX_SAMPLES}")
+
+    # The area law gives a unit sigma of 1 at mismatch squared times the reference
+    if unit is not None:
+        least = inputs.mismatch**2 * inputs.reference_unit
+        if unit <= least:
+            raise InputError(
+                f"--unit is {unit:g} F; the unit's mismatch there would reach 100 percent, "
+                f"so it must be above {least:.4g} F"
+            )
 
     report = {"inputs": asdict(inputs), "limit_lsb": float(DNL_LIMIT), "schemes": {}}
     failed = []
-    print(f"{arguments.samples} samples, seed {dnl.SEED}, area law, converter LSBs")
+    lines = [f"{arguments.samples} samples, seed {dnl.SEED}, area law, converter LSBs"]
     for scheme in SCHEMES:
         unit = sizing.unit_capacitor(inputs, scheme, at=arguments.unit)
         closed = unit["three_sigma_lsb"]
@@ -132,15 +162,16 @@ def run_dnl(arguments):
             "passed": passed,
             "normalised_three_sigma_lsb": normalised.three_sigma_lsb,
         }
-        print(
+        lines.append(
             f"{scheme:13} unit {show(unit['unit'], 'F')}: 3 sigma {result.three_sigma_lsb:.4f} LSB "
             f"(closed form {closed:.4f}), upper 95 percent bound {result.upper_three_sigma_lsb:.4f}, "
             f"{'below' if passed else 'not below'} {float(DNL_LIMIT)} LSB; {result.transition}"
         )
-        print(f"{'':13} with each DAC taken against its own drawn total: 3 sigma "
-              f"{normalised.three_sigma_lsb:.4f} LSB; {normalised.transition}")
+        lines.append(f"{'':13} with each DAC taken against its own drawn total: 3 sigma "
+                     f"{normalised.three_sigma_lsb:.4f} LSB; {normalised.transition}")
 
-    output = Path(arguments.output) / f"{Path(arguments.inputs).stem}.json"
+    finite(report, arguments.inputs)
+    print("\n".join(lines))
     write_json(output, report)
     print(f"report: {output}")
     if failed:
@@ -154,10 +185,23 @@ def run_dnl(arguments):
 def run_tables(arguments):
     if arguments.jobs < 1:
         raise InputError(f"--jobs is {arguments.jobs}; it must be at least 1")
-    root = Path(arguments.output)
+    root = writable(arguments.output)
     try:
-        checks = tables.build(root, arguments.jobs, grid_name=arguments.grid, corner_names=arguments.corner)
-        matching = mismatch.build(root, arguments.jobs)
+        chosen = kit.corners(arguments.specification)
+        names = {corner.name for corner in chosen}
+        for name in arguments.corner or []:
+            if name not in names:
+                raise InputError(f"--corner {name}: {arguments.specification or kit.SPECIFICATION} has no corner of that name")
+        if mismatch.CORNER not in names:
+            raise InputError(f"{arguments.specification or kit.SPECIFICATION} has no corner {mismatch.CORNER}, "
+                             "which the mismatch table needs")
+    except kit.KitError as error:
+        raise InputError(str(error)) from None
+
+    try:
+        checks = tables.build(root, arguments.jobs, grid_name=arguments.grid, corner_names=arguments.corner,
+                              specification=arguments.specification)
+        matching = mismatch.build(root, arguments.jobs, arguments.specification)
     except (tables.TableError, mismatch.MismatchError, kit.KitError) as error:
         print(f"nil-settle: {error}", file=sys.stderr)
         return FAILED
@@ -181,8 +225,15 @@ def run_tables(arguments):
 
 # SINGLE PAIR
 def run_pair(arguments):
+    output = writable(arguments.output)
+    load(arguments.inputs)
     try:
-        report = pair.run(Path(arguments.output), Path(arguments.tables), Path(arguments.inputs))
+        kit.corner_named(pair.CORNER, arguments.specification)
+    except kit.KitError as error:
+        raise InputError(str(error)) from None
+
+    try:
+        report = pair.run(output, Path(arguments.tables), Path(arguments.inputs), arguments.specification)
     except pair.PairError as error:
         print(f"nil-settle: {error}", file=sys.stderr)
         return FAILED
@@ -203,46 +254,129 @@ def run_pair(arguments):
 
 
 # COMMON
+def writable(folder):
+    """The output folder, once a file can be made in it or in the folder that will hold it.
+
+    A probe file is made and removed at once. Permission bits alone would pass
+    a read-only folder for root and miss a read-only file system.
+    """
+    folder = Path(folder)
+    nearest = folder
+    while not nearest.exists() and nearest != nearest.parent:
+        nearest = nearest.parent
+    if not nearest.is_dir():
+        raise InputError(f"--output {folder}: {nearest} is not a folder")
+    try:
+        handle, probe = tempfile.mkstemp(dir=nearest, prefix=".nil-settle-")
+        os.close(handle)
+        os.unlink(probe)
+    except OSError as error:
+        raise InputError(f"--output {folder}: cannot write in {nearest}: {error.strerror}") from None
+    return folder
+
+
+def finite(report, source):
+    """A non-finite figure that got past the sizing's own checks stops the tool."""
+    def walk(value, path):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                walk(item, f"{path}.{key}" if path else key)
+        elif isinstance(value, float) and not math.isfinite(value):
+            raise InputError(f"{source}: the figure {path} comes out as {value}")
+
+    walk(report, "")
+
+
 def write_json(path, report):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(report, indent=2) + "\n")
+    partial.write_text(json.dumps(report, indent=2, allow_nan=False) + "\n")
     partial.replace(path)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="nil-settle")
-    commands = parser.add_subparsers(dest="command", required=True)
+class Formatter(argparse.RawDescriptionHelpFormatter):
+    """Keeps the epilog's lists as written and shows each option's default, where it has one."""
 
-    size = commands.add_parser("size", help="driver bandwidth, tail current and unit capacitor")
+    def _get_help_string(self, action):
+        text = action.help
+        if action.option_strings and action.default not in (None, False, argparse.SUPPRESS):
+            text += " (default: %(default)s)"
+        return text
+
+
+def described_as(text):
+    return textwrap.fill(text, 79)
+
+
+INPUT_KEYS = "input keys of the TOML file, every one required:\n" + described()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="nil-settle", formatter_class=Formatter,
+        description=described_as("Size the driver amplifier of a SAR ADC from the converter's own numbers."),
+        epilog=EXIT_STATUSES,
+    )
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
+
+    size = commands.add_parser(
+        "size", formatter_class=Formatter, epilog=f"{INPUT_KEYS}\n\n{EXIT_STATUSES}",
+        help="driver bandwidth, tail current and unit capacitor",
+        description=described_as("Print the driver's bandwidth, slew rate and tail current for both DAC schemes "
+                                 "and the DAC's unit capacitor, and write them as JSON."),
+    )
     size.add_argument("inputs", help="converter inputs, a TOML file")
-    size.add_argument("--output", default="build/size", help="folder for the JSON report")
+    size.add_argument("--output", default="build/size", help="folder for the JSON report, INPUTS.json")
     size.set_defaults(run=run_size)
 
-    monte_carlo = commands.add_parser("dnl", help="behavioural DNL Monte Carlo of both schemes")
+    monte_carlo = commands.add_parser(
+        "dnl", formatter_class=Formatter, epilog=f"{INPUT_KEYS}\n\n{EXIT_STATUSES}",
+        help="behavioural DNL Monte Carlo of both schemes",
+        description=described_as("Run the behavioural DNL Monte Carlo of both DAC schemes at the sized unit "
+                                 f"capacitor, with seed {dnl.SEED}, and write the figures as JSON."),
+    )
     monte_carlo.add_argument("inputs", help="converter inputs, a TOML file")
-    monte_carlo.add_argument("--samples", type=int, default=sizing.MONTE_CARLO_SAMPLES)
+    monte_carlo.add_argument("--samples", type=int, default=sizing.MONTE_CARLO_SAMPLES,
+                             help=f"Monte Carlo samples, 2 to {MAX_SAMPLES}")
     monte_carlo.add_argument("--unit", type=float, help="unit capacitor in F, instead of the sized one")
-    monte_carlo.add_argument("--output", default="build/dnl", help="folder for the JSON report")
+    monte_carlo.add_argument("--output", default="build/dnl", help="folder for the JSON report, INPUTS.json")
     monte_carlo.set_defaults(run=run_dnl)
 
-    table_builder = commands.add_parser("tables", help="gm/ID tables of both devices at every corner")
+    specification_help = ("TOML file whose [[corner]] entries give the corners "
+                          "(default: the proof block's specification, when the package runs from its project)")
+    table_builder = commands.add_parser(
+        "tables", formatter_class=Formatter, epilog=EXIT_STATUSES,
+        help="gm/ID tables of both devices at every corner",
+        description=described_as("Build gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the "
+                                 "specification and their mismatch table at tt, from ngspice runs of the PDK's models "
+                                 "under $PDK_ROOT, and check each against a direct run."),
+    )
     table_builder.add_argument("--output", default="build/tables", help="folder for the tables")
-    table_builder.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once, one a core by default")
-    table_builder.add_argument("--grid", choices=sorted(tables.GRIDS), default="full")
-    table_builder.add_argument("--corner", action="append", help="one corner of the specification, repeatable")
+    table_builder.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                               help="ngspice runs at once, one a core of this machine")
+    table_builder.add_argument("--grid", choices=sorted(tables.GRIDS), default="full",
+                               help="bias grid of the tables")
+    table_builder.add_argument("--corner", action="append",
+                               help="one corner of the specification, repeatable (default: every corner)")
+    table_builder.add_argument("--specification", help=specification_help)
     table_builder.set_defaults(run=run_tables)
 
-    single_pair = commands.add_parser("pair", help="single-pair simulation of the paper's It,GBW")
+    single_pair = commands.add_parser(
+        "pair", formatter_class=Formatter, epilog=f"{INPUT_KEYS}\n\n{EXIT_STATUSES}",
+        help="single-pair simulation of the paper's It,GBW",
+        description=described_as("Simulate one NMOS pair in unity gain at each reading of the paper's It,GBW, "
+                                 "sized from the gm/ID tables at tt, and report which reading meets omega."),
+    )
     single_pair.add_argument("inputs", help="converter inputs, a TOML file")
     single_pair.add_argument("--tables", default="build/tables", help="folder of the gm/ID tables")
     single_pair.add_argument("--output", default="build", help="folder that gets pair/")
+    single_pair.add_argument("--specification", help=specification_help)
     single_pair.set_defaults(run=run_pair)
 
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (InputError, ValueError) as error:
+    except InputError as error:
         print(f"nil-settle: {error}", file=sys.stderr)
         return INPUT_ERROR
 

@@ -9,6 +9,14 @@ from .equations import SCHEMES
 # Monte Carlo's arrays grow beyond any converter this tool is meant for.
 MAX_RESOLUTION = 20
 
+# UPPER BOUNDS
+# No SAR converter has run above 10 GS/s in one channel. Each side of a
+# differential full scale swings within the 5 V of the kit's thick-oxide
+# devices. 100 nF of the kit's MIM at 2 fF/um2 would cover 50 mm2 of die.
+MAX_CONVERSION_RATE = 10e9
+MAX_FULL_SCALE = 10.0
+MAX_CAPACITANCE = 100e-9
+
 
 class InputError(Exception):
     pass
@@ -35,21 +43,59 @@ class Inputs:
 TABLE = {
     "resolution": ("converter", "resolution", int, 2, MAX_RESOLUTION, True, True),
     "capacitive_bits": ("converter", "capacitive_bits", int, 1, None, True, True),
-    "conversion_rate": ("converter", "conversion_rate", float, 0, None, False, False),
-    "full_scale": ("converter", "full_scale", float, 0, None, False, False),
-    "load": ("converter", "load", float, 0, None, False, False),
+    "conversion_rate": ("converter", "conversion_rate", float, 0, MAX_CONVERSION_RATE, False, True),
+    "full_scale": ("converter", "full_scale", float, 0, MAX_FULL_SCALE, False, True),
+    "load": ("converter", "load", float, 0, MAX_CAPACITANCE, False, True),
     "scheme": ("converter", "scheme", str, None, None, False, False),
     "effective_voltage": ("driver", "effective_voltage", float, 0, 1, False, True),
     "slew_budget": ("driver", "slew_budget", float, 0, 1, False, False),
     "mismatch": ("capacitor", "mismatch", float, 0, 1, False, False),
-    "reference_unit": ("capacitor", "reference_unit", float, 0, None, False, False),
+    "reference_unit": ("capacitor", "reference_unit", float, 0, MAX_CAPACITANCE, False, True),
     "bottom_plate": ("capacitor", "bottom_plate", float, 0, 1, True, False),
 }
 
+MEANINGS = {
+    "resolution": "bits of the converter",
+    "capacitive_bits": "bits resolved by the capacitive DAC",
+    "conversion_rate": "conversions a second, S/s",
+    "full_scale": "differential full scale, Vpp",
+    "load": "DAC load on each side, F",
+    "scheme": "DAC scheme",
+    "effective_voltage": "overdrive of the input pair, V",
+    "slew_budget": "share of the window spent slewing",
+    "mismatch": "relative sigma of the reference unit",
+    "reference_unit": "capacitance of the reference unit, F",
+    "bottom_plate": "bottom-plate parasitic over the unit",
+}
 
-def value_of(name, raw):
+
+def bounds(name):
+    """The range of one input in words, as the messages give it."""
     section, key, kind, low, high, low_allowed, high_allowed = TABLE[name]
-    label = f"{section}.{key}"
+    if kind is str:
+        return " or ".join(SCHEMES)
+    if name == "capacitive_bits":
+        return "whole, 1 to converter.resolution"
+    words = ["whole" if kind is int else ""]
+    if low is not None:
+        words.append(f"{'at least' if low_allowed else 'above'} {low:g}")
+    if high is not None:
+        words.append(f"{'at most' if high_allowed else 'below'} {high:g}")
+    return ", ".join(word for word in words if word)
+
+
+def described():
+    """Every input key with its meaning and range, for the commands' help."""
+    lines = []
+    for name in TABLE:
+        label = ".".join(TABLE[name][:2])
+        lines.append(f"  {label:27} {MEANINGS[name]}; {bounds(name)}")
+    return "\n".join(lines)
+
+
+def value_of(name, raw, source="inputs"):
+    section, key, kind, low, high, low_allowed, high_allowed = TABLE[name]
+    label = f"{source}: {section}.{key}"
 
     if kind is str:
         if raw not in SCHEMES:
@@ -67,10 +113,10 @@ def value_of(name, raw):
 
     if low is not None and (value < low or (value == low and not low_allowed)):
         bound = "at least" if low_allowed else "above"
-        raise InputError(f"{label} is {raw!r}; it must be {bound} {low}")
+        raise InputError(f"{label} is {raw!r}; it must be {bound} {low:g}")
     if high is not None and (value > high or (value == high and not high_allowed)):
         bound = "at most" if high_allowed else "below"
-        raise InputError(f"{label} is {raw!r}; it must be {bound} {high}")
+        raise InputError(f"{label} is {raw!r}; it must be {bound} {high:g}")
     return value
 
 
@@ -91,7 +137,7 @@ def parse(document, source="inputs"):
         section, key, *_ = TABLE[field.name]
         if key not in document.get(section, {}):
             raise InputError(f"{source}: input {section}.{key} is missing")
-        values[field.name] = value_of(field.name, document[section][key])
+        values[field.name] = value_of(field.name, document[section][key], source)
 
     if values["capacitive_bits"] > values["resolution"]:
         raise InputError(
@@ -104,9 +150,11 @@ def parse(document, source="inputs"):
 def load(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path}: not UTF-8 text, byte {error.object[error.start]:#04x} at offset {error.start}") from None
     try:
         document = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

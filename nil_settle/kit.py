@@ -4,7 +4,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-SPECIFICATION = Path("signoff/fdda.limits.toml")
+# The proof block's specification, where the package runs from its own project
+PROJECT = Path(__file__).resolve().parents[1]
+SPECIFICATION = PROJECT / "signoff" / "fdda.limits.toml"
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 PROCESSES = ("tt", "ss", "ff")
 LEVELS = ("low", "nom", "high")
@@ -35,10 +37,17 @@ def kit_root():
 
 
 # CORNERS
-def corners(specification=SPECIFICATION):
+def corners(specification=None):
+    if specification is None:
+        if not SPECIFICATION.is_file():
+            raise KitError(
+                "the package is not in its own project, so there is no default specification; "
+                "name the file that lists the corners with --specification"
+            )
+        specification = SPECIFICATION
     try:
         data = tomllib.loads(Path(specification).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"cannot read the corners of {specification}: {error}") from error
 
     found = []
@@ -62,11 +71,11 @@ def corners(specification=SPECIFICATION):
     return found
 
 
-def corner_named(name, specification=SPECIFICATION):
+def corner_named(name, specification=None):
     for corner in corners(specification):
         if corner.name == name:
             return corner
-    raise KitError(f"{specification} has no corner named {name}")
+    raise KitError(f"{specification or SPECIFICATION} has no corner named {name}")
 
 
 # MODEL HEADER

@@ -377,11 +377,11 @@ def write_csv(path, fields, rows):
 
 
 # BUILD
-def build(output: Path, jobs: int) -> dict:
+def build(output: Path, jobs: int, specification=None) -> dict:
     if not isinstance(jobs, numbers.Integral) or isinstance(jobs, bool) or jobs < 1:
         raise MismatchError(f"jobs must be a whole number of at least 1, got {jobs!r}")
     output = Path(output)
-    corner = kit.corner_named(CORNER)
+    corner = kit.corner_named(CORNER, specification)
     runs = plan(output)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -312,10 +312,10 @@ def simulate(folder, reading, tail, omega, inputs, corner, table):
 
 
 # RUN
-def run(output: Path, table_root: Path, design: Path = DESIGN) -> dict:
+def run(output: Path, table_root: Path, design: Path = DESIGN, specification=None) -> dict:
     try:
         inputs = load(design)
-        corner = kit.corner_named(CORNER)
+        corner = kit.corner_named(CORNER, specification)
         table = Table.load(table_root, device=DEVICE, corner=CORNER)
     except (InputError, kit.KitError, TableError) as error:
         raise PairError(str(error)) from error

@@ -2,6 +2,7 @@ import math
 from dataclasses import asdict
 
 from . import equations as eq
+from .inputs import MAX_CAPACITANCE, TABLE, InputError
 
 # MIM UNIT OF THE KIT
 # sky130_fd_pr__cap_mim_m3_1 at typical: area and edge capacitance, the drawn
@@ -35,11 +36,24 @@ def mim_side(capacitance):
     drawn = (-4 * MIM_EDGE + math.sqrt((4 * MIM_EDGE) ** 2 + 4 * MIM_AREA * capacitance)) / (
         2 * MIM_AREA
     )
-    steps = math.ceil(round((drawn - MIM_BIAS) / GRID, 6))
-    side = max(steps * GRID, MIM_MIN_SIDE)
-    while mim_capacitance(side) < capacitance:
-        side += GRID
-    return side
+    steps = max(math.ceil(round((drawn - MIM_BIAS) / GRID, 6)), round(MIM_MIN_SIDE / GRID))
+    while mim_capacitance(steps * GRID) < capacitance:
+        steps += 1
+    return steps * GRID
+
+
+# Input labels of the symbols, for the messages
+SYMBOL_INPUTS = {
+    eq.resolution: "resolution",
+    eq.capacitive_bits: "capacitive_bits",
+    eq.conversion_rate: "conversion_rate",
+    eq.load: "load",
+    eq.full_scale: "full_scale",
+    eq.effective_voltage: "effective_voltage",
+    eq.slew_budget: "slew_budget",
+    eq.mismatch: "mismatch",
+    eq.reference_unit: "reference_unit",
+}
 
 
 def values_of(inputs):
@@ -56,8 +70,28 @@ def values_of(inputs):
     }
 
 
-def number(expression, values):
-    return float(expression.subs(values).evalf(30))
+def sources(expression, values):
+    """The inputs that one figure follows from, the farthest from 1 first."""
+    found = []
+    for symbol in expression.free_symbols:
+        if symbol in SYMBOL_INPUTS:
+            section, key = TABLE[SYMBOL_INPUTS[symbol]][:2]
+            found.append((f"{section}.{key}", float(values[symbol])))
+        elif symbol == eq.unit:
+            found.append(("the unit capacitor", float(values[symbol])))
+    found.sort(key=lambda item: -abs(math.log10(item[1])))
+    return ", ".join(f"{label} = {value:g}" for label, value in found)
+
+
+def number(expression, values, figure="figure"):
+    """One figure as a float; a figure out of floating-point range stops the tool."""
+    value = float(expression.subs(values).evalf(30))
+    if not math.isfinite(value):
+        raise InputError(
+            f"the {figure} comes out as {value}, out of the range of a float; "
+            f"it follows from {sources(expression, values)}"
+        )
+    return value
 
 
 # DRIVER
@@ -68,17 +102,20 @@ def driver(inputs, scheme):
     with_slew = eq.slew_share_bandwidth(window)
     rate = eq.slew_rate(window)
 
-    for_bandwidth = number(eq.tail_current_for_bandwidth(with_slew), values)
-    for_slew = number(eq.tail_current_for_slew(rate), values)
+    def figure(expression, name):
+        return number(expression, values, f"{name} of the {scheme} scheme")
+
+    for_bandwidth = figure(eq.tail_current_for_bandwidth(with_slew), "It,GBW with the slew share")
+    for_slew = figure(eq.tail_current_for_slew(rate), "It,SR")
     return {
-        "window": number(window, values),
-        "omega_required": number(required, values),
-        "gbw_required": number(eq.gain_bandwidth(required), values),
-        "omega_slew_share": number(with_slew, values),
-        "gbw_slew_share": number(eq.gain_bandwidth(with_slew), values),
-        "slew_rate": number(rate, values),
-        "tail_current_for_bandwidth_required": number(
-            eq.tail_current_for_bandwidth(required), values
+        "window": figure(window, "sampling window"),
+        "omega_required": figure(required, "loop bandwidth"),
+        "gbw_required": figure(eq.gain_bandwidth(required), "GBW"),
+        "omega_slew_share": figure(with_slew, "loop bandwidth with the slew share"),
+        "gbw_slew_share": figure(eq.gain_bandwidth(with_slew), "GBW with the slew share"),
+        "slew_rate": figure(rate, "slew rate"),
+        "tail_current_for_bandwidth_required": figure(
+            eq.tail_current_for_bandwidth(required), "It,GBW at the requirement's bound"
         ),
         "tail_current_for_bandwidth": for_bandwidth,
         "tail_current_for_slew": for_slew,
@@ -91,8 +128,17 @@ def driver(inputs, scheme):
 def unit_capacitor(inputs, scheme, model=SIZING_MODEL, at=None):
     """The sized unit, or the unit given by at, with its DNL figures."""
     values = values_of(inputs)
-    boundary = number(eq.boundary_unit(scheme, model), values)
-    target = number(eq.boundary_unit(scheme, model, eq.DNL_LIMIT / MARGIN), values)
+    name = f"unit of the {scheme} scheme"
+    boundary = number(eq.boundary_unit(scheme, model), values, name)
+    target_expression = eq.boundary_unit(scheme, model, eq.DNL_LIMIT / MARGIN)
+    target = number(target_expression, values, name)
+
+    # A unit past the bound of a capacitance input is no MIM that a die holds
+    if target > MAX_CAPACITANCE:
+        raise InputError(
+            f"the {name} comes out as {format_value(target, 'F')}, above "
+            f"{format_value(MAX_CAPACITANCE, 'F')}; it follows from {sources(target_expression, values)}"
+        )
     if at is None:
         side = mim_side(target)
         capacitance = mim_capacitance(side)
@@ -101,13 +147,13 @@ def unit_capacitor(inputs, scheme, model=SIZING_MODEL, at=None):
 
     at_unit = dict(values)
     at_unit[eq.unit] = capacitance
-    sigma_unit = number(eq.unit_mismatch(model), at_unit)
-    three_sigma = 3 * number(eq.dnl_sigma(scheme, model), at_unit)
+    sigma_unit = number(eq.unit_mismatch(model), at_unit, f"mismatch of the {scheme} unit")
+    three_sigma = 3 * number(eq.dnl_sigma(scheme, model), at_unit, f"DNL sigma of the {scheme} scheme")
     step = 2 ** (inputs.resolution - inputs.capacitive_bits)
 
     # Sized in capacitive-DAC LSBs, the paper's reading (design review R5)
     dac_limit = eq.DNL_LIMIT * step
-    dac_boundary = number(eq.boundary_unit(scheme, model, dac_limit), values)
+    dac_boundary = number(eq.boundary_unit(scheme, model, dac_limit), values, name)
 
     return {
         "model": model,

@@ -392,11 +392,11 @@ def check_point(table, corner, root):
 
 
 # BUILD
-def build(root, jobs, grid_name="full", corner_names=None, devices=kit.DEVICES):
+def build(root, jobs, grid_name="full", corner_names=None, devices=kit.DEVICES, specification=None):
     grid = GRIDS[grid_name]
-    chosen = kit.corners()
+    chosen = kit.corners(specification)
     if corner_names is not None:
-        chosen = [kit.corner_named(name) for name in corner_names]
+        chosen = [kit.corner_named(name, specification) for name in corner_names]
     runs = [(device, corner, length) for device in devices for corner in chosen for length in grid.lengths]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

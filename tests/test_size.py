@@ -140,7 +140,7 @@ def test_dac_counts_the_bottom_plate():
 # COMMAND
 def test_size_prints_both_bandwidths_and_stops_on_the_dac(tmp_path):
     result = nil_settle("size", str(DESIGN), "--output", str(tmp_path))
-    assert result.returncode == 1
+    assert result.returncode == 3
     gbw = next(line for line in result.stdout.splitlines() if line.startswith("GBW, requirement"))
     assert gbw.split()[-4:] == ["121", "MHz", "9.32", "MHz"]
     assert "stop" in result.stderr and "2.08 nF" in result.stderr and "2.00 pF" in result.stderr

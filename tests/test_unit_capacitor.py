@@ -72,7 +72,7 @@ def test_dnl_command_reports_both_schemes(tmp_path):
         assert figures["monte_carlo"]["upper_three_sigma_lsb"] < LIMIT
 
 
-@pytest.mark.parametrize("factor,status", [(0.95, 1), (1.05, 0)])
+@pytest.mark.parametrize("factor,status", [(0.95, 3), (1.05, 0)])
 def test_dnl_command_at_a_given_unit(tmp_path, factor, status):
     boundary = sizing.unit_capacitor(PROOF, "dual")["boundary"]
     result = dnl_command(tmp_path, "--unit", str(factor * boundary))
@@ -82,7 +82,10 @@ def test_dnl_command_at_a_given_unit(tmp_path, factor, status):
     assert report["schemes"]["conventional"]["passed"]
 
 
-@pytest.mark.parametrize("option,value", [("--unit", "0"), ("--samples", "1")])
+@pytest.mark.parametrize("option,value", [
+    ("--unit", "0"), ("--unit", "inf"), ("--unit", "nan"), ("--unit", "1.01e-7"),
+    ("--unit", "1e-30"), ("--samples", "1"), ("--samples", "1000001"),
+])
 def test_dnl_command_rejects_a_bad_option(tmp_path, option, value):
     result = dnl_command(tmp_path, option, value)
     assert result.returncode == 2

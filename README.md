@@ -1,10 +1,23 @@
 # nil-settle
 
-nil-settle sizes the driver amplifier of a SAR ADC from the converter's own numbers, such as its resolution, conversion rate, full scale and DAC load. It follows the settling and mismatch equations of the paper "Power-adaptive bio-impedance read-out front end with a dual-DAC hybrid SAR ADC" where they hold, and a large-signal settling model where they do not.
+nil-settle sizes the driver amplifier of a SAR ADC from the converter's own numbers, such as its resolution, conversion rate, full scale and DAC load. It follows the settling and mismatch equations of the paper "Power-adaptive bio-impedance read-out front end with a dual-DAC hybrid SAR ADC" where they hold.
 
 We prove the tool on one block, `fdda`. It is a fully differential difference amplifier with common-mode feedback, built on SKY130 from the kit's 5 V transistors, MIM capacitors and poly resistors. It runs at 3.3 V in unity gain and drives 2 pF per side, the capacitive DAC of a 12-bit, 6.5 MS/s converter.
 
-Every figure that the tool predicts is held against ngspice on the extracted layout. One file of sizes, `designs/fdda_sizes.json`, feeds both the schematic and the layout.
+One file of sizes, `designs/fdda_sizes.json`, feeds both the schematic and the layout.
+
+## What is built and what is planned
+
+Built now:
+
+- The equation engine, which gives the driver's bandwidth, slew rate and tail current and the DAC's unit capacitor, with a behavioural DNL Monte Carlo. Its figures are held against hand calculations in the tests.
+- gm/ID and mismatch tables of both transistors, each checked against a direct ngspice run, and a single-pair simulation that settles how the paper's It,GBW reads the load.
+- The `fdda` block, sized by hand from the plan's budgets, with its schematic, layout, benches and sign-off.
+
+Planned, and open in `signoff/pending`:
+
+- A large-signal settling model that sizes the block's devices from the tables (nil-settle:tool:sizing).
+- Each figure that the tool predicts, such as GBW, It and the settling error, held against ngspice on the extracted layout (nil-settle:tool:predictions).
 
 ## Running it
 
@@ -20,7 +33,15 @@ The tests run with:
 make test
 ```
 
-`make all` builds the views alone, with the extraction that the benches run on, and `make test` runs `python3 -m pytest -q`.
+`make all` builds the views alone, with the extraction that the benches run on, and `make test` runs `python3 -m pytest -q`. Only the targets that run the PDK's tools need `PDK_ROOT`. `make test` runs without it, but the tests that read the PDK's models then fail and name it.
+
+The project needs Python 3.11 or later. The sizing commands alone need no PDK, and the package installs with:
+
+```
+python3 -m pip install .
+```
+
+`python3 -m pip install -e '.[test]'` installs it in place with pytest, as the CI run does.
 
 ## Sizing
 
@@ -31,7 +52,28 @@ nil-settle size designs/fdda.toml
 nil-settle dnl designs/fdda.toml
 ```
 
-`size` prints the driver's bandwidth, slew rate and tail current for both DAC schemes and the DAC's unit capacitor, and writes the report as JSON to `build/size`. It stops with exit status 2 on a missing or out-of-range input, and with exit status 1 when the DAC sized for the DNL limit is larger than the load. `dnl` runs the behavioural DNL Monte Carlo of both schemes and writes `build/dnl`. The note "The equation engine" in doc/ describes both.
+`size` prints the driver's bandwidth, slew rate and tail current for both DAC schemes and the DAC's unit capacitor, and writes the report as JSON to `build/size`. `dnl` runs the behavioural DNL Monte Carlo of both schemes and writes `build/dnl`. `nil-settle size --help` lists the input keys and their ranges.
+
+The proof block's own example stops. Its table ends with:
+
+```
+dual over conventional unit: 2.0000 by the area law, 1.4142 by the paper's constant sigma_c
+dual DAC per side with bottom plate: 2.08 nF
+report: build/size/fdda.json
+nil-settle: stop: the dual DAC sized for 0.5 LSB of DNL is 2.08 nF per side (128 units of 16.1 pF and bottom-plate parasitics), larger than the load of 2.00 pF that the driver is sized for
+```
+
+With the kit's MIM mismatch, a 3 sigma DNL of half a converter LSB needs a unit of 16.1 pF, so the DAC is a thousand times the 2 pF load that the driver is sized for. The driver's figures stand for the 2 pF load, and the command exits with status 3. The note "The equation engine" in doc/ explains the stop and describes both commands.
+
+Every command exits with one of these statuses, which `nil-settle --help` also lists:
+
+| Status | Meaning |
+|---|---|
+| 0 | done |
+| 1 | the tool crashed, with a Python traceback |
+| 2 | an input, option or output folder is wrong, and nothing is printed or written |
+| 3 | stopped on a design limit, with the report written |
+| 4 | a simulation or a check of the device tables failed |
 
 ## Device tables
 
@@ -41,7 +83,7 @@ make pair
 make plots
 ```
 
-`make tables` runs `nil-settle tables`, which builds gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification and a mismatch table of both at tt, all from ngspice runs of the kit's models, into `build/tables`. Each table is checked against a direct ngspice run, and the command fails when a check misses. `make pair` runs the single-pair simulation that settles how the paper's It,GBW reads the load. `make plots` draws the gm/ID curves into doc/. The note "Device tables" in doc/ gives the grids, the lookups, the checks and their figures.
+`make tables` runs `nil-settle tables`, which builds gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at every corner of the specification and a mismatch table of both at tt, all from ngspice runs of the kit's models, into `build/tables`. Each table is checked against a direct ngspice run, and the command fails when a check misses. The corners come from the proof block's specification, `signoff/fdda.limits.toml`, when the package runs from this project. Run from another folder, or for another converter, `--specification FILE` names a TOML file whose `[[corner]]` entries give the corners, and `nil-settle pair` takes the same option. `make pair` runs the single-pair simulation that settles how the paper's It,GBW reads the load. `make plots` draws the gm/ID curves into doc/. The note "Device tables" in doc/ gives the grids, the lookups, the checks and their figures.
 
 ## Second-cut study
 
