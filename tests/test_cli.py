@@ -124,8 +124,11 @@ def test_a_file_that_is_not_utf8_is_named(tmp_path):
 
 
 # MAKE WITHOUT THE PDK
+# Run under make test, a child make would take the parent's flags and print
+# the folders it enters, so those go too.
 def without_kit():
-    return {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    dropped = {"PDK_ROOT", "MAKEFLAGS", "MFLAGS", "MAKELEVEL"}
+    return {key: value for key, value in os.environ.items() if key not in dropped}
 
 
 def test_make_test_runs_without_pdk_root():
