@@ -26,7 +26,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/sky130A.magicrc
 TABLE_SOURCES := nil_settle/tables.py nil_settle/mismatch.py nil_settle/kit.py
 PLOTS := doc/gmid_nfet_g5v0d10v5.png doc/gmid_pfet_g5v0d10v5.png
 
-.PHONY: all netlists layout wiring wiring-places wiring-cost tables plots pair study benches-check test clean
+.PHONY: all netlists layout wiring wiring-places wiring-cost crossings tables plots pair study benches-check test clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(BENCHES:%=build/benches/%.sch) $(LONG_BENCHES:%=build/benches/%.sch)
 
@@ -125,6 +125,19 @@ wiring-cost: netlists wiring
 		signoff sim $$configuration settle loop cmfb --corner tt --samples 0 -j 1 --out build/pex/$$wiring/nominal; \
 		[ $$? -le 1 ] || exit 2; \
 		signoff sim $$configuration offset --corner tt --samples 2 -j 1 --out build/pex/$$wiring/samples; \
+		[ $$? -le 1 ] || exit 2; \
+	done
+
+# CROSSINGS
+# The benches at the specification's corners and at the four crossings of
+# signoff/crossings.toml, on the schematic and on the extraction, without
+# Monte Carlo. signoff sim exits 1 where a row is missed, which at a crossing
+# is a figure for the note and not a failed run.
+crossings: netlists wiring
+	for view in schematic extracted; do \
+		option=$$([ $$view = schematic ] && echo --schematic); \
+		signoff sim signoff/crossings.toml ranges loop cmfb offset settle powerup $$option --samples 0 -j 3 \
+			--out build/crossings/$$view > build/crossings.$$view.log; \
 		[ $$? -le 1 ] || exit 2; \
 	done
 

@@ -105,6 +105,14 @@ make benches-check
 
 `make wiring-places` prints Magic's resistors by net class and by place in the layout. `make wiring-cost` runs the benches at tt on the extraction with resistance and on one with capacitance only. The sign-off's settle, loop, cmfb and power-up benches are short forms of the long ones in `xschem/tb_*_long.sch`, and `make benches-check` runs both forms on the extraction at every corner and compares their figures. It takes about 40 minutes on three cores and is not part of CI. It exits 1 while the settle bench's long form of ten windows disagrees, which the note explains. The note "The fdda block with wire resistance" in doc/ gives the counts, the agreement and the times.
 
+## Corner crossings
+
+```
+make crossings
+```
+
+`make crossings` runs the benches with Monte Carlo off at the specification's corners and at four crossings of them, which `signoff/crossings.toml` adds, on the schematic and on the extraction. It is not part of CI, and in its first run one extracted run at a cold crossing had not ended after 25 minutes. The note "The fdda block at the corner crossings" in doc/ gives its figures and the node-1 hold's ranges.
+
 ## Tools
 
 The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KLayout, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/fdda.toml` judges the built block with DRC, LVS, extraction and the benches at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or built yet are listed in `signoff/pending`, which the CI run prints at its end.
