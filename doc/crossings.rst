@@ -90,7 +90,7 @@ ss_hot_low    0.928      112.7        2.70        972 mV      368 mV         0.6
 ff_hot_low    0.971      92.8         2.98        996 mV      255 mV         0.24              -0.43
 ============  =========  ===========  ==========  ==========  =============  ================  =============
 
-The output current still follows the resistors through the reference device's current, from 50 uA at ff_cold_high to 113 uA at ss_hot_low. On the same schematic both loop margins hold at the specification's corners, and the differential margin at the hot crossings is 54.2 and 53.0 degrees.
+The output current still follows the resistors through the reference device's current, from 50 uA at ff_cold_high to 113 uA at ss_hot_low. In a loop run on the same schematic with XC_V still 10 um square, both margins held at the specification's corners (57.9 degrees worst, at ff_cold), and the differential margin at the hot crossings was 54.2 and 53.0 degrees.
 
 The attempt passed DRC, LVS and extraction. The sign-off run of 3ee760a, made on this machine from the files of that commit and not in CI, loses the power-up row, which the second cut meets, and worsens the settle error at tt and ff_cold and the offset, which the second cut misses too:
 
