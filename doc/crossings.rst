@@ -22,7 +22,7 @@ ff_hot_low    ff       3.0 V  125 C  low
 The second cut at the crossings
 -------------------------------
 
-The figures come from ``make crossings`` on the second cut, at the commit that adds this note. The settle error is the worse edge. A loop or cmfb figure without a value is a run that found no unity-gain state and printed no margin. The extracted cmfb run at ss_cold_high had not ended after 25 minutes on one thread when we wrote this note, and has no value here.
+The figures come from ``make crossings`` on the second cut, at the commit that adds this note. The settle error is the worse edge. A loop or cmfb figure without a value is a run that found no unity-gain state and printed no margin. The extracted cmfb run at ss_cold_high took 10 minutes to end that way. The whole run, three benches at a time, took 40 s on the schematic and 13 minutes on the extraction.
 
 ============  =========  ===========  ==========  ==========  ==========  =============  =============
 Corner        Netlist    Output (uA)  Loop (deg)  CMFB (deg)  Settle      Power-up (mV)  CM error (mV)
