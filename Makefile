@@ -132,14 +132,18 @@ wiring-cost: netlists wiring
 # The benches at the specification's corners and at the four crossings of
 # signoff/crossings.toml, on the schematic and on the extraction, without
 # Monte Carlo. signoff sim exits 1 where a row is missed, which at a crossing
-# is a figure for the note and not a failed run.
+# is a figure for the note and not a failed run. The ranges deck reads devices
+# by their schematic names, which the extraction does not keep, so it runs on
+# the schematic only.
+CROSSING_BENCHES := loop cmfb offset settle powerup
+
 crossings: netlists wiring
-	for view in schematic extracted; do \
-		option=$$([ $$view = schematic ] && echo --schematic); \
-		signoff sim signoff/crossings.toml ranges loop cmfb offset settle powerup $$option --samples 0 -j 3 \
-			--out build/crossings/$$view > build/crossings.$$view.log; \
-		[ $$? -le 1 ] || exit 2; \
-	done
+	signoff sim signoff/crossings.toml ranges $(CROSSING_BENCHES) --schematic --samples 0 -j 3 \
+		--out build/crossings/schematic > build/crossings.schematic.log; \
+	[ $$? -le 1 ] || exit 2
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 3 \
+		--out build/crossings/extracted > build/crossings.extracted.log; \
+	[ $$? -le 1 ] || exit 2
 
 # TABLES
 # The command runs every sweep and mismatch deck, each in its own folder on

@@ -23,12 +23,18 @@ set netlist {
     XR_H2     res_xhigh_po_0p69  n1n    m      VSS
     XC_H1     cap_mim_m3_1       n1p    m
     XC_H2     cap_mim_m3_1       n1n    m
-    XM_HB     nfet_g5v0d10v5     m      IBIAS  VSS    VSS
+    XM_HB     nfet_g5v0d10v5     m      shd    VSS    VSS
     XM_TR1    pfet_g5v0d10v5     n1p    m      VDD    VDD
     XM_TR2    pfet_g5v0d10v5     n1n    m      VDD    VDD
     XM_RF     pfet_g5v0d10v5     vrd    vrd    VDD    VDD
     XR_RR     res_xhigh_po_0p69  vrd    vref   VSS
-    XM_RB     nfet_g5v0d10v5     vref   IBIAS  VSS    VSS
+    XM_RB     nfet_g5v0d10v5     vref   shd    VSS    VSS
+    XM_SHR    pfet_g5v0d10v5     shr    shr    VDD    VDD
+    XM_SHB    nfet_g5v0d10v5     shr    IBIAS  VSS    VSS
+    XR_SH     res_xhigh_po_0p69  VDD    shs    VSS
+    XM_SHC    pfet_g5v0d10v5     shd    shr    shs    VDD
+    XM_SHD    nfet_g5v0d10v5     shd    shd    VSS    VSS
+    XM_RK     nfet_g5v0d10v5     vrd    IBIAS  VSS    VSS
     XM_VA     pfet_g5v0d10v5     vda    m      sva    VDD
     XM_VB     pfet_g5v0d10v5     vsv    vref   sva    VDD
     XM_VT     pfet_g5v0d10v5     sva    vrd    VDD    VDD
@@ -90,12 +96,12 @@ set netlist {
 # gets its own guard ring.
 set floorplan {
     {XM_IA XM_TAIL3 XM_CS3 | XR_DF XM_CN | XM_CS4 XM_TAIL4 XM_IB}
-    {XM_RB XM_IT XM_TAIL1 | XR_DI | XM_TAIL2 XC_I}
+    {XM_RK XM_RB XM_IT XM_TAIL1 | XR_DI | XM_TAIL2 XC_I XR_SH}
     {XR_Z1 XM_SW1 XM_CA XM_IN1 XM_FB1 | XM_FB2 XM_IN2 XM_CB XM_SW2 XR_Z2}
-    {XM_VK XR_RR XM_VC XR_S1 XC_C1 XM_BM XM_CT1 XR_H1 XC_H1 XM_SK1 | XM_SKD XM_CK XM_HB XM_SN |
-     XM_SK2 XC_H2 XR_H2 XM_CT2 XM_BN XC_C2 XR_S2 XM_VD XR_CA}
-    {XC_V XM_RF XM_IC XM_VA XM_TT1 XC_S1 XM_OUT1 XM_TR1 XM_RP1 XM_CE | XM_CI |
-     XM_CD XM_RP2 XM_TR2 XM_OUT2 XC_S2 XM_TT2 XM_VB XM_ID XM_VT XM_SP}
+    {XM_SHD XM_VK XR_RR XM_VC XR_S1 XC_C1 XM_BM XM_CT1 XR_H1 XC_H1 XM_SK1 | XM_SKD XM_CK XM_HB XM_SN |
+     XM_SK2 XC_H2 XR_H2 XM_CT2 XM_BN XC_C2 XR_S2 XM_VD XR_CA XM_SHB}
+    {XM_SHC XC_V XM_RF XM_IC XM_VA XM_TT1 XC_S1 XM_OUT1 XM_TR1 XM_RP1 XM_CE | XM_CI |
+     XM_CD XM_RP2 XM_TR2 XM_OUT2 XC_S2 XM_TT2 XM_VB XM_ID XM_VT XM_SP XM_SHR}
     {XM_CP XM_LD1 | XM_BP | XM_LD2 XM_CL}
 }
 
@@ -127,7 +133,7 @@ set out_dir build/fdda
 set device_gap 2.0
 set channel_clearance 1.5
 set track_width 0.34
-set supply_width 1.0
+set supply_width 3.0
 set metal_space 0.3
 set strap_width 0.3
 set swap_offset 0.8
