@@ -16,6 +16,8 @@ The block is a two-stage Miller-compensated FDDA in unity gain, with 73 devices.
 - Common-mode feedback. The outputs are sensed into CMS through XR_S1 and XR_S2 as before. Their bypass capacitors XC_S1 and XC_S2 are 10 um square, twice the first cut's side, and give the common-mode loop its lead. With 5 um square the extracted block had 49.7 degrees at ff_cold, in a sign-off run of commit a527b7b that we stopped once its cmfb figures were in. The proportional path XM_CA and XM_CB (10 uA tails) drives the mirror XM_CE, XM_CD into vsk, and XM_CK takes the mirror's standing current out again. The integrator XM_IA to XM_ID charges XC_I into vint, which sets the small current of XM_CI into vsk. XM_CL limits that current, so that the integrator cannot wind up far during power-up.
 - Start-up. XM_SN watches vsk. When the output devices and their replicas are off, vsk falls, su rises, and XM_SW1 and XM_SW2 tie node 1 to the feedback pair's sources until the outputs come up.
 
+The node-1 hold and the servo above are the second cut's. Their repair for the corner crossings, with a shift made by a replica of the slice, is in the note "The fdda block at the corner crossings".
+
 Ports
 -----
 

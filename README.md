@@ -111,7 +111,7 @@ make benches-check
 make crossings
 ```
 
-`make crossings` runs the benches with Monte Carlo off at the specification's corners and at four crossings of them, which `signoff/crossings.toml` adds, on the schematic and on the extraction. It takes about a quarter of an hour and is not part of CI. The note "The fdda block at the corner crossings" in doc/ gives its figures and the node-1 hold's ranges.
+`make crossings` runs the benches with Monte Carlo off at the specification's corners and at four crossings of them, which `signoff/crossings.toml` adds, on the schematic and on the extraction. It took under four minutes on this machine's eight cores and is not part of CI. The note "The fdda block at the corner crossings" in doc/ gives its figures and the node-1 hold's ranges.
 
 ## Tools
 
