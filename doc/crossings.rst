@@ -142,6 +142,8 @@ offset at tt, no MC  1.50 mV                         0.11 mV
 
 Three figures are given in the order tt, ss_hot, ff_cold. The second cut's settling, power-up and offset figures come from ``signoff sim`` with Monte Carlo off on a copy of commit cc98f8a, and its margins and common-mode error from ``make crossings`` of 076f248. The second cut's 8,170 uV at ff_cold is a final value more than 8 mV off the input. The repair's settle error is below the second cut's at every corner, and still above the row's 244 uV. Power-up still holds, with less room at tt than before.
 
+The clean-clone CI of 07f14d5, pinned to two cores, passed in 950 s, 599 s of them in the sign-off, with the same figures at the specification's corners. Its 40 offset samples at tt have a mean of -1.10 mV and a sigma of 3.71 mV, against 1.30 and 3.38 mV in the CI run of 7e9a53b.
+
 Supply tracks and the offset
 ----------------------------
 
