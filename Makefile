@@ -90,7 +90,8 @@ build/benches/%.spice: build/benches/%.sch build/fdda/fdda.sch build/fdda/fdda.s
 	test -s $@
 
 # LAYOUT
-build/fdda/fdda.gds: $(sort layout/fdda.tcl $(wildcard layout/*.tcl)) $(SIZES)
+# The layout script reads its devices, nets and sizes from the block's netlist.
+build/fdda/fdda.gds: $(sort layout/fdda.tcl layout/netlist.tcl $(wildcard layout/*.tcl)) build/fdda/fdda.spice
 	mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/fdda.tcl < /dev/null

@@ -1,90 +1,10 @@
-package require json
+source [file join [file dirname [info script]] netlist.tcl]
 
 # CONNECTIVITY
-# One line per instance, as in the reference netlist. Nets are in SPICE
-# order: MOS drain gate source body, resistor ends then body, MIM top
-# plate (c0) then bottom plate.
-set netlist {
-    XM_IN1    nfet_g5v0d10v5     n1p    INP    si1    VSS
-    XM_IN2    nfet_g5v0d10v5     n1n    INN    si2    VSS
-    XM_FB1    nfet_g5v0d10v5     n1n    FBP    sf1    VSS
-    XM_FB2    nfet_g5v0d10v5     n1p    FBN    sf2    VSS
-    XM_TAIL1  nfet_g5v0d10v5     si1    IBIAS  VSS    VSS
-    XM_TAIL2  nfet_g5v0d10v5     si2    IBIAS  VSS    VSS
-    XM_CS3    nfet_g5v0d10v5     sf1    vcn    cf1    VSS
-    XM_TAIL3  nfet_g5v0d10v5     cf1    IBIAS  VSS    VSS
-    XM_CS4    nfet_g5v0d10v5     sf2    vcn    cf2    VSS
-    XM_TAIL4  nfet_g5v0d10v5     cf2    IBIAS  VSS    VSS
-    XR_DI     res_xhigh_po_1p41  si1    si2    VSS
-    XR_DF     res_xhigh_po_1p41  sf1    sf2    VSS
-    XM_LD1    pfet_g5v0d10v5     n1p    vbp    VDD    VDD
-    XM_LD2    pfet_g5v0d10v5     n1n    vbp    VDD    VDD
-    XR_H1     res_xhigh_po_0p69  n1p    m      VSS
-    XR_H2     res_xhigh_po_0p69  n1n    m      VSS
-    XC_H1     cap_mim_m3_1       n1p    m
-    XC_H2     cap_mim_m3_1       n1n    m
-    XM_HB     nfet_g5v0d10v5     m      shd    VSS    VSS
-    XM_TR1    pfet_g5v0d10v5     n1p    m      VDD    VDD
-    XM_TR2    pfet_g5v0d10v5     n1n    m      VDD    VDD
-    XM_RF     pfet_g5v0d10v5     vrd    vrd    VDD    VDD
-    XR_RR     res_xhigh_po_0p69  vrd    vref   VSS
-    XM_RB     nfet_g5v0d10v5     vref   shd    VSS    VSS
-    XM_SHR    pfet_g5v0d10v5     shr    shr    VDD    VDD
-    XM_SHB    nfet_g5v0d10v5     shr    IBIAS  VSS    VSS
-    XR_SH     res_xhigh_po_0p69  VDD    shs    VSS
-    XM_SHC    pfet_g5v0d10v5     shd    shr    shs    VDD
-    XM_SHD    nfet_g5v0d10v5     shd    shd    VSS    VSS
-    XM_RK     nfet_g5v0d10v5     vrd    IBIAS  VSS    VSS
-    XM_VA     pfet_g5v0d10v5     vda    m      sva    VDD
-    XM_VB     pfet_g5v0d10v5     vsv    vref   sva    VDD
-    XM_VT     pfet_g5v0d10v5     sva    vrd    VDD    VDD
-    XM_VC     nfet_g5v0d10v5     vda    vda    VSS    VSS
-    XM_VD     nfet_g5v0d10v5     vsv    vda    VSS    VSS
-    XM_VK     nfet_g5v0d10v5     VDD    vrd    vsv    VSS
-    XC_V      cap_mim_m3_1       vsv    VSS
-    XM_TT1    pfet_g5v0d10v5     n1p    vsv    VDD    VDD
-    XM_TT2    pfet_g5v0d10v5     n1n    vsv    VDD    VDD
-    XM_OUT1   pfet_g5v0d10v5     OUTP   n1p    VDD    VDD
-    XM_OUT2   pfet_g5v0d10v5     OUTN   n1n    VDD    VDD
-    XM_SK1    nfet_g5v0d10v5     OUTP   vsk    VSS    VSS
-    XM_SK2    nfet_g5v0d10v5     OUTN   vsk    VSS    VSS
-    XM_RP1    pfet_g5v0d10v5     vsk    n1p    VDD    VDD
-    XM_RP2    pfet_g5v0d10v5     vsk    n1n    VDD    VDD
-    XM_SKD    nfet_g5v0d10v5     vsk    vsk    VSS    VSS
-    XR_Z1     res_high_po_1p41   n1p    z1     VSS
-    XR_Z2     res_high_po_1p41   n1n    z2     VSS
-    XC_C1     cap_mim_m3_1       z1     OUTP
-    XC_C2     cap_mim_m3_1       z2     OUTN
-    XR_S1     res_xhigh_po_0p69  OUTP   CMS    VSS
-    XC_S1     cap_mim_m3_1       CMS    OUTP
-    XR_S2     res_xhigh_po_0p69  OUTN   CMS    VSS
-    XC_S2     cap_mim_m3_1       CMS    OUTN
-    XM_CA     nfet_g5v0d10v5     cma    CMX    sca    VSS
-    XM_CB     nfet_g5v0d10v5     VDD    VCM    scb    VSS
-    XM_CT1    nfet_g5v0d10v5     sca    IBIAS  VSS    VSS
-    XM_CT2    nfet_g5v0d10v5     scb    IBIAS  VSS    VSS
-    XR_CA     res_high_po_0p69   sca    scb    VSS
-    XM_CE     pfet_g5v0d10v5     cma    cma    VDD    VDD
-    XM_CD     pfet_g5v0d10v5     vsk    cma    VDD    VDD
-    XM_CK     nfet_g5v0d10v5     vsk    IBIAS  VSS    VSS
-    XM_IA     nfet_g5v0d10v5     cia    VCM    sia    VSS
-    XM_IB     nfet_g5v0d10v5     vint   CMX    sia    VSS
-    XM_IT     nfet_g5v0d10v5     sia    IBIAS  VSS    VSS
-    XM_IC     pfet_g5v0d10v5     cia    cia    VDD    VDD
-    XM_ID     pfet_g5v0d10v5     vint   cia    VDD    VDD
-    XC_I      cap_mim_m3_1       VDD    vint
-    XM_CL     pfet_g5v0d10v5     cil    vbp    VDD    VDD
-    XM_CI     pfet_g5v0d10v5     vsk    vint   cil    VDD
-    XM_BM     nfet_g5v0d10v5     vbp    IBIAS  VSS    VSS
-    XM_BP     pfet_g5v0d10v5     vbp    vbp    VDD    VDD
-    XM_BN     nfet_g5v0d10v5     IBIAS  IBIAS  VSS    VSS
-    XM_CP     pfet_g5v0d10v5     vcn    vbp    VDD    VDD
-    XM_CN     nfet_g5v0d10v5     vcn    vcn    VSS    VSS
-    XM_SP     pfet_g5v0d10v5     su     vbp    VDD    VDD
-    XM_SN     nfet_g5v0d10v5     su     vsk    VSS    VSS
-    XM_SW1    nfet_g5v0d10v5     n1p    su     sf2    VSS
-    XM_SW2    nfet_g5v0d10v5     n1n    su     sf1    VSS
-}
+# Devices, nets and sizes come from the netlisted schematic. The floorplan
+# and the matched pairs must name exactly its devices.
+set netlist_file build/fdda/fdda.spice
+set subckt fdda
 
 # FLOORPLAN
 # Rows from the bottom up, devices from left to right. "|" is the block's
@@ -126,7 +46,6 @@ set labelled_nets {n1p n1n si1 si2 sf1 sf2 cf1 cf2 m vsk vint vsv vbp vcn}
 set supplies {VDD VSS}
 set substrate VSS
 
-set sizes_file designs/fdda_sizes.json
 set out_dir build/fdda
 
 # DIMENSIONS (um)
@@ -150,8 +69,6 @@ set resistor_segment 25.0
 # Gate contact centre above the diffusion edge, as the kit's generator
 # draws it for each transistor type.
 set gate_contact_offset {nfet_g5v0d10v5 0.275 pfet_g5v0d10v5 0.32}
-
-set terminal_count {nfet 4 pfet 4 res 3 cap 2}
 
 # GEOMETRY HELPERS
 proc snap_um {value} {
@@ -212,11 +129,16 @@ proc grow_box {box1 box2} {
     return [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
 }
 
-proc size_of {sizes instance key} {
-    if {![dict exists $sizes $instance $key]} {
-        error "$instance has no $key in the sizes file"
+proc size_of {devices instance key} {
+    set parameters [dict get $devices $instance parameters]
+    if {![dict exists $parameters $key]} {
+        error "$instance has no $key in the netlist"
     }
-    return [dict get $sizes $instance $key]
+    set value [dict get $parameters $key]
+    if {![string is double -strict $value]} {
+        error "$instance has $key=$value in the netlist, which is not a plain number"
+    }
+    return $value
 }
 
 # DEVICES
@@ -508,8 +430,8 @@ proc row_well {row well_of} {
 
 # BUILD
 proc build_block {} {
-    global netlist floorplan matched_pairs net_pairs ports labelled_nets supplies substrate sizes_file out_dir
-    global terminal_count device_gap channel_clearance ring_offset track_width supply_width
+    global netlist_file subckt floorplan matched_pairs net_pairs ports labelled_nets supplies substrate out_dir
+    global device_gap channel_clearance ring_offset track_width supply_width
     global metal_space strap_width swap_offset
 
     # Clear the last output first, so that a failed run leaves no layout.
@@ -518,67 +440,30 @@ proc build_block {} {
         file delete $stale
     }
 
-    # SIZES AND CHECKS
-    set handle [open $sizes_file]
-    set sizes [::json::json2dict [read $handle]]
-    close $handle
+    # NETLIST AND CHECKS
+    set devices [read_netlist $netlist_file $subckt]
+    check_floorplan $devices $floorplan $matched_pairs
 
-    set instances {}
+    set instances [dict keys $devices]
     set kind_of [dict create]
     set nets_of [dict create]
-    foreach line [split [string trim $netlist] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        lassign $fields instance kind
-        set family [lindex [split $kind _] 0]
-        if {![dict exists $terminal_count $family]} {
-            error "$instance is a $kind, which this script does not draw"
-        }
-        if {[llength $fields] - 2 != [dict get $terminal_count $family]} {
-            error "$instance needs [dict get $terminal_count $family] nets in the netlist table"
-        }
-        if {$instance in $instances} {
-            error "$instance appears twice in the netlist table"
-        }
-        lappend instances $instance
-        dict set kind_of $instance $kind
-        dict set nets_of $instance [lrange $fields 2 end]
-    }
-
-    foreach instance [dict keys $sizes] {
-        if {$instance ni $instances} {
-            error "$instance is in the sizes file but not in the netlist table"
-        }
-    }
     foreach instance $instances {
-        if {![dict exists $sizes $instance]} {
-            error "$instance has no entry in the sizes file"
-        }
-        if {[size_of $sizes $instance mult] != 1} {
-            error "$instance has mult [size_of $sizes $instance mult], and only 1 is drawn"
+        dict set kind_of $instance [dict get $devices $instance kind]
+        dict set nets_of $instance [dict get $devices $instance nets]
+        set parameters [dict get $devices $instance parameters]
+        foreach key {m mult} {
+            if {[dict exists $parameters $key] && [size_of $devices $instance $key] != 1} {
+                error "$instance has $key=[dict get $parameters $key], and only 1 is drawn"
+            }
         }
     }
 
     set all_nets [lsort -unique [concat {*}[dict values $nets_of]]]
     foreach net [concat $ports $labelled_nets [concat {*}$net_pairs]] {
         if {$net ni $all_nets} {
-            error "$net is named in the script but has no pin in the netlist table"
+            error "$net is named in the script but has no pin in the netlist"
         }
     }
-
-    # The netlist table rules the floorplan. A name that left the table is
-    # dropped, and a new instance goes to the end of the top row on its body.
-    set placed [lsearch -all -inline -not -exact [concat {*}$floorplan] |]
-    foreach instance [lsort -unique $placed] {
-        if {[llength [lsearch -all -exact $placed $instance]] > 1} {
-            error "$instance appears twice in the floorplan"
-        }
-        if {$instance ni $instances} {
-            puts "fdda layout: $instance is not in the netlist table, left out of the floorplan"
-        }
-    }
-    set floorplan [lmap row $floorplan {
-        lmap instance $row {expr {$instance eq "|" || $instance in $instances ? $instance : [continue]}}
-    }]
 
     # DEVICE CELLS
     cd $out_dir
@@ -598,19 +483,19 @@ proc build_block {} {
         # the well is the body net of a device in an n-well, else empty
         switch [lindex [split $kind _] 0] {
             nfet - pfet {
-                set size [list [size_of $sizes $instance W] [size_of $sizes $instance L] \
-                    [size_of $sizes $instance nf]]
+                set size [list [size_of $devices $instance W] [size_of $devices $instance L] \
+                    [size_of $devices $instance nf]]
                 set pins [draw_mos $kind $size $nets]
                 set body [lindex $nets 3]
                 set well [expr {[string match pfet_* $kind] ? $body : {}}]
             }
             res {
-                set pins [draw_res $kind [size_of $sizes $instance L] $nets $substrate]
+                set pins [draw_res $kind [size_of $devices $instance L] $nets $substrate]
                 set body [lindex $nets 2]
                 set well [expr {$body eq $substrate ? {} : $body}]
             }
             cap {
-                set size [list [size_of $sizes $instance W] [size_of $sizes $instance L]]
+                set size [list [size_of $devices $instance W] [size_of $devices $instance L]]
                 set pins [draw_cap $kind $size $nets]
                 set body $substrate
                 set well any
@@ -623,25 +508,6 @@ proc build_block {} {
         dict set pins_of $instance $pins
         dict set bbox_of $instance [cell_bbox]
         dict set well_of $instance $well
-    }
-
-    foreach instance $instances {
-        if {$instance in $placed} {
-            continue
-        }
-        set well [dict get $well_of $instance]
-        set target -1
-        for {set index 0} {$index < [llength $floorplan]} {incr index} {
-            set row [lindex $floorplan $index]
-            if {$well eq "any" || [row_well $row $well_of] eq $well} {
-                set target $index
-            }
-        }
-        if {$target < 0} {
-            error "no row of the floorplan takes $instance"
-        }
-        puts "fdda layout: $instance is not in the floorplan, placed at the end of row [expr {$target + 1}]"
-        lset floorplan $target [concat [lindex $floorplan $target] $instance]
     }
 
     # ROWS
@@ -737,9 +603,6 @@ proc build_block {} {
     }
     foreach pair $matched_pairs {
         lassign $pair a b
-        if {![dict exists $place_of $a] || ![dict exists $place_of $b]} {
-            error "matched pair $a and $b is not in the floorplan"
-        }
         lassign [dict get $place_of $a] a_row a_x a_mirrored
         lassign [dict get $place_of $b] b_row b_x b_mirrored
         if {$a_row != $b_row || abs($a_x + $b_x) > 0.001 || $a_mirrored == $b_mirrored
@@ -1306,7 +1169,9 @@ proc build_block {} {
 }
 
 if {[catch build_block message]} {
-    puts stderr "fdda layout: $message"
+    foreach line [split $message \n] {
+        puts stderr "fdda layout: $line"
+    }
     exit 1
 }
 quit -noprompt

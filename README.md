@@ -124,7 +124,7 @@ The project needs `signoff`, together with xschem, Magic, Netgen, ngspice and KL
 | `build/fdda/fdda.sch` | `xschem/fdda.sch` and the sizes | netlist writer |
 | `build/fdda/fdda.spice` | `build/fdda/fdda.sch` | xschem |
 | `build/benches/NAME.spice` | `xschem/tb_NAME.sch` and the sizes | netlist writer with `--subset`, then xschem |
-| `build/fdda/fdda.gds` | `layout/fdda.tcl` and the sizes | Magic |
+| `build/fdda/fdda.gds` | `layout/fdda.tcl` (floorplan), `layout/netlist.tcl` and the netlisted schematic `build/fdda/fdda.spice` | Magic |
 | `build/extracted/fdda.spice` | `build/fdda/fdda.gds` and `build/fdda/fdda.spice` | `signoff extract`, with resistance |
 | `build/pex/fdda.spice` | `build/extracted/fdda.spice` | `nil_settle.extraction join` |
 | `build/tables/DEVICE/CORNER/l_L/table.csv` | `nil_settle/tables.py` and the kit's models | ngspice, `nil-settle tables` |
