@@ -13,10 +13,11 @@ set subckt fdda
 # centred on the axis and not mirrored. Rows that hold PMOS, or resistors
 # on a body other than the substrate, share one n-well; a MIM capacitor has
 # no body and sits in either kind of row. Each run of rows of the same kind
-# gets its own guard ring.
+# gets its own guard ring. Two resistors in braces are drawn together as one
+# array (RESISTOR ARRAY).
 set floorplan {
-    {XM_IA XM_TAIL3 XM_CS3 | XR_DF XM_CN | XM_CS4 XM_TAIL4 XM_IB}
-    {XM_RK XM_RB XM_IT XM_TAIL1 | XR_DI | XM_TAIL2 XC_I XR_SH}
+    {XM_IA XM_TAIL3 XM_CS3 | XM_CN | XM_CS4 XM_TAIL4 XM_IB}
+    {XM_RK XM_RB XM_IT XM_TAIL1 | {XR_DI XR_DF} | XM_TAIL2 XC_I XR_SH}
     {XR_Z1 XM_SW1 XM_CA XM_IN1 XM_FB1 | XM_FB2 XM_IN2 XM_CB XM_SW2 XR_Z2}
     {XM_SHD XM_VK XR_RR XM_VC XR_S1 XC_C1 XM_BM XM_CT1 XR_H1 XC_H1 XM_SK1 | XM_SKD XM_CK XM_HB XM_SN |
      XM_SK2 XC_H2 XR_H2 XM_CT2 XM_BN XC_C2 XR_S2 XM_VD XR_CA XM_SHB}
@@ -66,6 +67,10 @@ set ring_offset 1.5
 # joined on metal1, so that both ends come out at the top.
 set resistor_segment 25.0
 
+# Strips of a resistor array that join past their neighbours meet on a
+# metal1 lane this wide beyond the strip ends.
+set lane_width 0.4
+
 # Gate contact centre above the diffusion edge, as the kit's generator
 # draws it for each transistor type.
 set gate_contact_offset {nfet_g5v0d10v5 0.275 pfet_g5v0d10v5 0.32}
@@ -86,7 +91,8 @@ proc um {value} {
 }
 
 proc paint_box {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -191,47 +197,77 @@ proc draw_mos {kind size nets} {
     return $pins
 }
 
-proc draw_res {kind length nets substrate} {
+proc resistor_segments {length} {
     global resistor_segment
-    lassign $nets top bottom body
-
     set segments [expr {int(ceil($length / $resistor_segment))}]
     if {$segments > 1 && $segments % 2} {
         incr segments
     }
-    set l [snap_size [expr {double($length) / $segments}]]
-    set generator sky130::sky130_fd_pr__$kind
-    set params [dict merge [${generator}_defaults] [dict create \
-        l $l m 1 nx $segments viagt 100]]
+    return $segments
+}
+
+# The generator's parameters for strips of length l, with a guard ring
+# of the body's kind
+proc resistor_params {kind l strips body substrate} {
+    set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] [dict create \
+        l $l m 1 nx $strips viagt 100]]
     if {$body ne $substrate} {
         dict set params n_guard 1
         dict set params hv_guard 1
     }
-    set w [dict get $params w]
-    ${generator}_draw $params
+    return $params
+}
+
+# Where the generator puts the parts of strips of length l and width w,
+# centred on the origin. It draws the body 0.16 short, with the end
+# contacts centred 1.985 beyond it and their metal1 pads reaching 0.145
+# further, and spaces strips by 0.48.
+proc strip_geometry {l w strips} {
+    set pitch [expr {$w + 0.48}]
+    set contact_y [expr {($l - 0.16) / 2.0 + 1.985}]
+    return [dict create pitch $pitch contact_y $contact_y \
+        pad_top [expr {$contact_y + 0.145}] pad_half [expr {$w / 2.0 - 0.05}] \
+        first_x [expr {-($strips - 1) / 2.0 * $pitch}] side_x [expr {$w / 2.0 + 0.55}] \
+        pin_y [expr {$contact_y - 0.1}]]
+}
+
+# Joins two strips in series on metal1 at the top end (side 1) or the
+# bottom end (side -1). Neighbours join across their pads. Strips further
+# apart meet on a lane beyond the pads, over the strips between them.
+proc join_strips {geometry x1 x2 side} {
+    global metal_space lane_width
+    dict with geometry {}
+    set left [expr {min($x1, $x2) - $pad_half}]
+    set right [expr {max($x1, $x2) + $pad_half}]
+    if {abs($x2 - $x1) < 1.5 * $pitch} {
+        paint_box m1 $left [expr {$side * ($contact_y + 0.1)}] $right [expr {$side * ($contact_y - 0.3)}]
+        return
+    }
+    set lane_inner [expr {$side * ($pad_top + $metal_space)}]
+    set lane_outer [expr {$side * ($pad_top + $metal_space + $lane_width)}]
+    paint_box m1 $left $lane_inner $right $lane_outer
+    foreach x [list $x1 $x2] {
+        paint_box m1 [expr {$x - $pad_half}] [expr {$side * $contact_y}] [expr {$x + $pad_half}] $lane_outer
+    }
+}
+
+proc draw_res {kind length nets substrate} {
+    lassign $nets top bottom body
+
+    set segments [resistor_segments $length]
+    set l [snap_size [expr {double($length) / $segments}]]
+    set params [resistor_params $kind $l $segments $body $substrate]
+    sky130::sky130_fd_pr__${kind}_draw $params
 
     set ring_top [lindex [to_um [property FIXED_BBOX]] 3]
-    # the generator draws the body 0.16 short, with the end contacts
-    # centred 1.985 beyond it, and spaces segments by 0.48
-    set contact_y [expr {($l - 0.16) / 2.0 + 1.985}]
-    set pitch [expr {$w + 0.48}]
-    set pad_half [expr {$w / 2.0 - 0.05}]
-    set first_x [expr {-($segments - 1) / 2.0 * $pitch}]
-    set side_x [expr {$w / 2.0 + 0.55}]
-    set pin_y [expr {$contact_y - 0.1}]
+    set geometry [strip_geometry $l [dict get $params w] $segments]
+    dict with geometry {}
     set pins {}
 
     # series joints alternate between bottom and top ends
     for {set joint 0} {$joint < $segments - 1} {incr joint} {
         set x [expr {$first_x + $joint * $pitch}]
-        if {$joint % 2} {
-            set y1 [expr {$contact_y - 0.3}]
-            set y2 [expr {$contact_y + 0.1}]
-        } else {
-            set y1 [expr {-$contact_y - 0.1}]
-            set y2 [expr {-$contact_y + 0.3}]
-        }
-        paint_box m1 [expr {$x - $pad_half}] $y1 [expr {$x + $pitch + $pad_half}] $y2
+        join_strips $geometry $x [expr {$x + $pitch}] [expr {$joint % 2 ? 1 : -1}]
     }
 
     via1_at $first_x $pin_y
@@ -244,6 +280,72 @@ proc draw_res {kind length nets substrate} {
         via1_at 0 [expr {-$pin_y}]
         paint_box m2 0 [expr {-$pin_y - 0.18}] [expr {$side_x + 0.15}] [expr {-$pin_y + 0.18}]
         lappend pins [list $bottom $side_x [expr {-$pin_y}]]
+    }
+
+    set body_x [expr {$first_x - $side_x}]
+    via1_at $body_x $ring_top
+    lappend pins [list $body $body_x $ring_top]
+    return $pins
+}
+
+# RESISTOR ARRAY
+# Two resistors of one kind and length, each split into an even number of
+# segments, as one row of strips in the order A B B A, repeated, so that
+# both centroids lie on the array's centre line. Each resistor is also
+# symmetric about that line. A's chain joins at the bottom first, so that
+# B's neighbours meet inside A's lanes at the bottom and B's lanes enclose
+# A's neighbours at the top. All four ends come out at the top of the
+# outer strips, A outermost.
+#
+# A dummy strip at each end gives the outer strips the same neighbours as
+# the inner ones. Its ends are tied on local interconnect to the guard
+# ring's sides, so that Magic extracts it as a resistor shorted on the body
+# net, which LVS drops. Left open, it comes out as a resistor between two
+# nets of its own, and LVS fails.
+#
+# The ring's ends stand off two metal spaces and a lane from the strips,
+# instead of the generator's 0.48 um, so that its metal1 clears the lanes.
+proc draw_res_array {kind length nets_list substrate} {
+    global metal_space lane_width
+
+    set segments [expr {max([resistor_segments $length], 2)}]
+    set strips [expr {2 * $segments + 2}]
+    set l [snap_size [expr {double($length) / $segments}]]
+    set body [lindex $nets_list 0 2]
+    set params [resistor_params $kind $l $strips $body $substrate]
+    dict set params end_spacing [expr {2 * $metal_space + $lane_width}]
+    sky130::sky130_fd_pr__${kind}_draw $params
+
+    lassign [to_um [property FIXED_BBOX]] ring_left ring_bottom ring_right ring_top
+    set geometry [strip_geometry $l [dict get $params w] $strips]
+    dict with geometry {}
+    set pins {}
+
+    # strips by position, the dummies left out
+    set chains {{} {}}
+    for {set position 0} {$position < 2 * $segments} {incr position} {
+        set resistor [expr {$position % 4 == 0 || $position % 4 == 3 ? 0 : 1}]
+        lset chains $resistor [concat [lindex $chains $resistor] \
+            [expr {$first_x + ($position + 1) * $pitch}]]
+    }
+
+    # series joints, bottom end first
+    foreach chain $chains nets $nets_list {
+        for {set joint 0} {$joint < $segments - 1} {incr joint} {
+            join_strips $geometry [lindex $chain $joint] [lindex $chain $joint+1] \
+                [expr {$joint % 2 ? 1 : -1}]
+        }
+        foreach x [list [lindex $chain 0] [lindex $chain end]] net [lrange $nets 0 1] {
+            via1_at $x $pin_y
+            lappend pins [list $net $x $pin_y]
+        }
+    }
+
+    # dummies
+    foreach {ring_x dummy_x} [list $ring_left $first_x $ring_right [expr {-$first_x}]] {
+        foreach side {1 -1} {
+            paint_box li $ring_x [expr {$side * ($contact_y + 0.1)}] $dummy_x [expr {$side * ($contact_y - 0.3)}]
+        }
     }
 
     set body_x [expr {$first_x - $side_x}]
@@ -468,20 +570,25 @@ proc build_block {} {
     # DEVICE CELLS
     cd $out_dir
 
+    # A cell holds one device, or the two resistors of an array. Its place
+    # in the floorplan names it in the dicts below.
     set cell_of [dict create]
     set pins_of [dict create]
     set bbox_of [dict create]
     set well_of [dict create]
-    foreach instance $instances {
+    set family_of [dict create]
+    foreach unit [lsearch -all -inline -not -exact [concat {*}$floorplan] |] {
+        set instance [lindex $unit 0]
         set kind [dict get $kind_of $instance]
         set nets [dict get $nets_of $instance]
-        set cell fdda_[string tolower $instance]
+        set family [lindex [split $kind _] 0]
+        set cell fdda_[string tolower [join $unit _]]
         cellname create $cell
         load $cell
         box values 0 0 0 0
 
         # the well is the body net of a device in an n-well, else empty
-        switch [lindex [split $kind _] 0] {
+        switch $family {
             nfet - pfet {
                 set size [list [size_of $devices $instance W] [size_of $devices $instance L] \
                     [size_of $devices $instance nf]]
@@ -490,7 +597,13 @@ proc build_block {} {
                 set well [expr {[string match pfet_* $kind] ? $body : {}}]
             }
             res {
-                set pins [draw_res $kind [size_of $devices $instance L] $nets $substrate]
+                set length [size_of $devices $instance L]
+                if {[llength $unit] > 1} {
+                    set pins [draw_res_array $kind $length \
+                        [lmap member $unit {dict get $nets_of $member}] $substrate]
+                } else {
+                    set pins [draw_res $kind $length $nets $substrate]
+                }
                 set body [lindex $nets 2]
                 set well [expr {$body eq $substrate ? {} : $body}]
             }
@@ -504,10 +617,11 @@ proc build_block {} {
         if {$well eq {} && $body ne $substrate} {
             error "$instance has body $body, but only $substrate taps the substrate"
         }
-        dict set cell_of $instance $cell
-        dict set pins_of $instance $pins
-        dict set bbox_of $instance [cell_bbox]
-        dict set well_of $instance $well
+        dict set cell_of $unit $cell
+        dict set pins_of $unit $pins
+        dict set bbox_of $unit [cell_bbox]
+        dict set well_of $unit $well
+        dict set family_of $unit $family
     }
 
     # ROWS
@@ -584,7 +698,7 @@ proc build_block {} {
                     lappend nets $net
                 }
             }
-            if {[lindex [split [dict get $kind_of $instance] _] 0] in {res cap}} {
+            if {[dict get $family_of $instance] in {res cap}} {
                 lappend solids [list [expr {$origin_x + $left}] [expr {$origin_x + $right}]]
             }
             set span [grow_box $span [list [expr {$origin_x + $left}] 0 [expr {$origin_x + $right}] 0]]
@@ -901,7 +1015,7 @@ proc build_block {} {
             } else {
                 getcell $cell child 0 0 parent [um $origin_x] [um $origin_y]
             }
-            identify $instance
+            identify [join $instance _]
             set row_box [grow_box $row_box [list [expr {$origin_x + $left}] \
                 [expr {$origin_y + $bottom}] [expr {$origin_x + $right}] $row_top]]
         }

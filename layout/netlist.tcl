@@ -104,12 +104,26 @@ proc read_netlist {path subckt} {
 }
 
 # Every device of the netlist has one place in the floorplan, and every name
-# in the floorplan and the matched pairs is a device of the netlist. All
-# faults are reported at once, one a line.
+# in the floorplan and the matched pairs is a device of the netlist. A braced
+# group in a row is an array of two resistors of one kind, length and body,
+# and neither of them is in a matched pair. All faults are reported at once,
+# one a line.
 proc check_floorplan {devices floorplan matched_pairs} {
     set faults {}
 
-    set placed [lsearch -all -inline -not -exact [concat {*}$floorplan] |]
+    set placed {}
+    set arrays {}
+    foreach row $floorplan {
+        foreach token $row {
+            if {$token eq "|"} {
+                continue
+            }
+            if {[llength $token] != 1} {
+                lappend arrays $token
+            }
+            lappend placed {*}$token
+        }
+    }
     foreach instance [lsort -unique $placed] {
         if {[llength [lsearch -all -exact $placed $instance]] > 1} {
             lappend faults "$instance appears more than once in the floorplan"
@@ -124,6 +138,36 @@ proc check_floorplan {devices floorplan matched_pairs} {
         }
     }
 
+    # arrays
+    set in_array [dict create]
+    foreach array $arrays {
+        if {[llength $array] != 2} {
+            lappend faults "array \{$array\} does not name two devices"
+            continue
+        }
+        set shapes {}
+        foreach instance $array {
+            dict set in_array $instance $array
+            if {![dict exists $devices $instance]} {
+                continue
+            }
+            set kind [dict get $devices $instance kind]
+            if {![string match res_* $kind]} {
+                lappend faults "$instance in array \{$array\} is a $kind, not a resistor"
+                continue
+            }
+            set parameters [dict get $devices $instance parameters]
+            set length [expr {[dict exists $parameters L] ? [dict get $parameters L] : {}}]
+            if {[string is double -strict $length]} {
+                set length [expr {double($length)}]
+            }
+            lappend shapes "$kind L=$length on [lindex [dict get $devices $instance nets] 2]"
+        }
+        if {[llength $shapes] == 2 && [lindex $shapes 0] ne [lindex $shapes 1]} {
+            lappend faults "array \{$array\} joins resistors that differ: [join $shapes { and }]"
+        }
+    }
+
     foreach pair $matched_pairs {
         if {[llength $pair] != 2} {
             lappend faults "matched pair \{$pair\} does not name two devices"
@@ -132,6 +176,9 @@ proc check_floorplan {devices floorplan matched_pairs} {
         foreach instance $pair {
             if {![dict exists $devices $instance]} {
                 lappend faults "$instance is in matched pair \{$pair\} but not in the netlist"
+            }
+            if {[dict exists $in_array $instance]} {
+                lappend faults "$instance is in matched pair \{$pair\} but drawn in array \{[dict get $in_array $instance]\}"
             }
         }
     }

@@ -15,6 +15,14 @@ FLOORPLAN = """
 """
 MATCHED_PAIRS = "{XM_IN1 XM_IN2} {XM_LD1 XM_LD2}"
 
+# XR_DF's length is written 178.50, which equals XR_DI's 178.5.
+ARRAY_NETLIST = CASES / "layout_netlist_array.spice"
+ARRAY_FLOORPLAN = """
+    {XM_TAIL1 | {XR_DI XR_DF} | XM_TAIL2}
+    {XM_IN1 | XR_SH | XM_IN2}
+"""
+ARRAY_MATCHED_PAIRS = "{XM_IN1 XM_IN2} {XM_TAIL1 XM_TAIL2}"
+
 # The layout script catches its errors in the same way, and exits with 1.
 DRIVER = r"""
 source [lindex $argv 0]
@@ -96,6 +104,58 @@ def test_device_placed_twice_fails(tmp_path):
 def test_every_fault_is_reported(tmp_path):
     result = check(tmp_path, floorplan=FLOORPLAN.replace("XR_B ", "XM_SPARE "))
     assert_fails(result, "XM_SPARE is in the floorplan", "XR_B is in the netlist")
+
+
+# RESISTOR ARRAYS
+def check_array(tmp_path, floorplan=ARRAY_FLOORPLAN, matched_pairs=ARRAY_MATCHED_PAIRS):
+    return check(tmp_path, netlist=ARRAY_NETLIST, floorplan=floorplan, matched_pairs=matched_pairs)
+
+
+def test_array_places_both_resistors(tmp_path):
+    result = check_array(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert {"XR_DI", "XR_DF"} <= set(devices(result.stdout))
+
+
+def test_array_device_absent_from_netlist_fails(tmp_path):
+    result = check_array(tmp_path, floorplan=ARRAY_FLOORPLAN.replace("XR_DF}", "XR_DX}"))
+    assert_fails(result)
+    assert result.stderr.splitlines() == [
+        "XR_DX is in the floorplan but not in the netlist",
+        "XR_DF is in the netlist but has no place in the floorplan",
+    ]
+
+
+def test_array_device_placed_again_fails(tmp_path):
+    result = check_array(tmp_path, floorplan=ARRAY_FLOORPLAN.replace("| XR_SH |", "| XR_SH XR_DF |"))
+    assert_fails(result, "XR_DF appears more than once in the floorplan")
+
+
+@pytest.mark.parametrize(
+    "array, rest, phrase",
+    [
+        ("{XR_DI XR_DF XR_SH}", "", "array {XR_DI XR_DF XR_SH} does not name two devices"),
+        (
+            "{XR_DI XR_SH}",
+            "XR_DF",
+            "array {XR_DI XR_SH} joins resistors that differ: "
+            "res_high_po_1p41 L=178.5 on VSS and res_high_po_1p41 L=150.0 on VSS",
+        ),
+        ("{XR_DI XM_IN1}", "XR_DF XR_SH", "XM_IN1 in array {XR_DI XM_IN1} is a nfet_g5v0d10v5, not a resistor"),
+    ],
+)
+def test_array_of_unlike_devices_fails(tmp_path, array, rest, phrase):
+    floorplan = f"""
+        {{XM_TAIL1 | {array} | XM_TAIL2}}
+        {{| {rest} |}}
+        {{XM_IN2}}
+    """
+    assert_fails(check_array(tmp_path, floorplan=floorplan, matched_pairs=""), phrase)
+
+
+def test_array_device_in_matched_pair_fails(tmp_path):
+    result = check_array(tmp_path, matched_pairs=ARRAY_MATCHED_PAIRS + " {XR_DI XR_DF}")
+    assert_fails(result, "XR_DI is in matched pair {XR_DI XR_DF} but drawn in array {XR_DI XR_DF}")
 
 
 # NETLIST FILE
