@@ -155,13 +155,13 @@ These rows follow the findings of the plan's review of the second cut (the plan'
    * - S3
      - The yield row fails on the gain mismatch of the two pairs.
      - serious
-     - Not fixed in this cut: XR_DI and XR_DF are still res_xhigh_po_1p41. The offset bench now prints gain_err_mv, half the difference of the errors at plus and minus 1 V.
-     - offset.gain_err_mv at every corner (5.97 mV at tt, 4.73 at ss_hot and 6.27 at ff_cold, nominal, in the sign-off run of 7ac9e53). The resistors and the tool's budget group are the offset issue's work, and its runs will cover this row. The yield row stays on fdda:spec:low_voltage_yield.
+     - Not fixed in the second cut, whose XR_DI and XR_DF are res_xhigh_po_1p41. The offset bench prints gain_err_mv, half the difference of the errors at plus and minus 1 V. They are now res_high_po_1p41 in one interdigitated common-centroid array (note "The first stage on its way to its final areas").
+     - offset.gain_err_mv over 40 samples at tt: sigma 9.14 mV in the CI run of 07f14d5 and 1.80 mV in the sign-off run of 1190e89. The yield row is 2 of 40 there and stays on fdda:spec:low_voltage_yield, with the tool's budget group still to come.
    * - S4
      - At the crossing of slow transistors with low passives, both margins fall below 55 degrees.
      - serious
-     - Not run in this cut. The nulling resistor is still a fixed res_high_po.
-     - The offset issue's runs at the two crossings, outside CI, on the schematic and the extracted block. Until then nil-settle:study:crossings holds it.
+     - Not fixed. The nulling resistor is still a fixed res_high_po, and the compensation at the crossings is the offset issue's work.
+     - ``make crossings`` of 07f14d5 (note "The fdda block at the corner crossings"): 53.3 and 53.6 degrees on the schematic at the hot crossings with low resistors, 54.6 degrees on the extraction at ss. nil-settle:study:crossings holds it.
 
 Minor findings of the second review:
 
@@ -269,3 +269,66 @@ reltol 1e-6, vntol 1e-9, step 0.01 ns   18.4581      61.43       13.122      16 
 ======================================  ===========  ==========  ==========  ========
 
 The error agrees within 0.03 percent and the settling time within 0.1 ns, so the bench's settings resolve the 244 uV row with a wide margin.
+
+Review of the third cut
+-----------------------
+
+These rows follow the findings of the plan's review of the third cut. The first stage's steps so far are in the note "The first stage on its way to its final areas", and the crossings in "The fdda block at the corner crossings".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - Headroom is budgeted at the wrong corners, the tails at ss_hot and the loads without the crossings.
+     - serious
+     - Not built. The tails' and loads' areas and degeneration, which this finding sizes, wait for a faster bias start-up, and the offset bench's margin does not cover the loads yet.
+     - offset.sat_margin_mv at every corner covers the tails, the feedback tails' cascodes and the pair devices: 49.9, 3.7 and 87.1 mV in the sign-off run of 1190e89.
+   * - T2
+     - A class-AB output stage breaks the tool's level-two model and the slew prediction.
+     - serious
+     - Not built. Level two and the class-AB stage are later work.
+     - nil-settle:tool:predictions.
+   * - T3
+     - A 1 mV gain-error target lies below the finite-gain error of 2.2 mV.
+     - serious
+     - The third cut's target is 2 mV nominal with the finite gain included, and the loop gain at plus and minus 1 V is reported beside it.
+     - offset.gain_err_mv nominal 5.56, 4.45 and 5.64 mV and loop.gain_db 52.5, 49.8 and 53.4 dB at tt, ss_hot and ff_cold in the sign-off run of 1190e89. The pairs are still unlike, which the third cut takes up.
+   * - T4
+     - The order of work checks settling before the changes that undo it, and the layout holds a second copy of the connectivity.
+     - serious
+     - The layout reads the netlisted schematic and holds only the floorplan. The degeneration resistors are at their final kind and layout. The tails and loads at four times their area are not built, because their gate area delays power-up by several microseconds.
+     - ``tests/test_layout_netlist.py`` in both senses. The sign-off run of 1190e89 for the resistors. The exploratory gate-load runs in the first-stage note for the tails and loads.
+   * - T5
+     - Isolated p-wells do not fit the guard-ring plan or its check.
+     - serious
+     - Not built. The wells, their rings and the ring check are the third cut's.
+     - nil-settle:layout:guard_ring.
+
+Minor findings of the third review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The plan's current table added up to 332 to 392 uA and predates the 66 uA sinks.
+     - minor
+     - The block's current is measured, not taken from the table.
+     - supply_current 389.9 uA at tt in the sign-off run of 1190e89.
+   * - No bench steps the output, as the DAC's charge kick does.
+     - minor
+     - Not built. The settle bench steps the input only.
+     - Open with the third cut's output-stage study.
+   * - One well per device cannot keep an ABBA quad unless each device's fingers are split over wells.
+     - minor
+     - Not built. The input quad is not drawn yet.
+     - nil-settle:layout:input_quad.

@@ -12,7 +12,7 @@ Built now:
 
 - The equation engine, which gives the driver's bandwidth, slew rate and tail current and the DAC's unit capacitor, with a behavioural DNL Monte Carlo. Its figures are held against hand calculations in the tests.
 - gm/ID and mismatch tables of both transistors, each checked against a direct ngspice run, and a single-pair simulation that settles how the paper's It,GBW reads the load.
-- The `fdda` block, sized by hand from the plan's budgets, with its schematic, layout, benches and sign-off.
+- The `fdda` block, sized by hand from the plan's budgets, with its schematic, layout, benches and sign-off. The layout script reads the netlisted schematic and holds only the floorplan. The note "The first stage on its way to its final areas" in doc/ gives that check, the degeneration resistors' common-centroid array and their figures.
 
 Planned, and open in `signoff/pending`:
 
