@@ -105,6 +105,17 @@ def test_servo_ends_add_up_to_the_span_between_them(tt):
     assert 0 < ranges["integrator_share"] < 1
 
 
+# The deck takes XM_CL's limit as XM_BP's current times their width ratio,
+# written as a number, so a resized device must be carried into the deck.
+def test_integrator_limit_ratio_is_the_sizes():
+    match = re.search(r"xm_bp\S*\[id\]\) \* ([\d.]+)/([\d.]+)", DECK.read_text())
+    if match is None:
+        pytest.fail(f"{DECK} no longer writes the integrator's limit as XM_BP's current times a ratio")
+    assert float(match[1]) == size("XM_CL")["W"]
+    assert float(match[2]) == size("XM_BP")["W"]
+    assert size("XM_CL")["L"] == size("XM_BP")["L"]
+
+
 # GARBLED INPUT
 def test_a_netlist_without_the_shift_generator_gives_no_figures(tmp_path):
     if not NETLIST.exists():
